@@ -1,0 +1,49 @@
+# himmel-flip: build, main job and tests. Run from the project's root.
+#   make            the sequencer's netlist (Yosys on the kit's cells) and its SPICE view
+#   make system     the whole-circuit bench at tt, printing its figures (the main job)
+#   make check      the tests: pytest, then signoff run on each configuration in signoff/
+#   make smoke      a behavioural run of the sequencer in Icarus (prints its trace)
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIB      := build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all seq system check test signoff smoke clean
+
+all: seq
+
+seq: build/seq/seq.spice
+
+$(LIB): $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p $(dir $@)
+	cp $< $@
+
+build/seq/seq.json: rtl/seq.sv flow/synth.ys $(LIB)
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -s flow/synth.ys
+
+build/seq/seq.spice: build/seq/seq.json tools/netlist2spice.py
+	python3 tools/netlist2spice.py $< rtl/seq.sv $(KIT)/spice/sg13g2_stdcell.spice $@
+
+system: seq
+	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt
+
+smoke: rtl/seq.sv tb/seq_smoke.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o build/seq/smoke rtl/seq.sv tb/seq_smoke.sv
+	vvp -n build/seq/smoke
+
+test:
+	python3 -m pytest -q tests
+
+signoff: seq
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

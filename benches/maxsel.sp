@@ -1,0 +1,76 @@
+maxsel bench: droop of V_DDA on each driver edge, and V_DDA margin over transducer ramps
+* Part 1 (droop): the whole stage (five drivers with their real switches, maxsel, decap) runs
+*   an energize (A 1 us), a BP transfer (1.04 us), then SP opens and a 7 us flip runs, then
+*   SN closes. Droop of an edge = the lower of V_DDA 5 ns before and 300 ns after the edge,
+*   minus the lowest V_DDA within 300 ns after it. vdda_droop_v is the largest.
+* Part 2 (margin): a second maxsel with decap and a 50 nA load on V_DDA, HOLD low; PT_P
+*   rises 0 -> 2.9 V and falls, then PT_N does the same, at 58 mV/us (100x the transducer's
+*   fastest slope at V_OC 0.7 V), crossing VS = {vs} both ways.
+*   vdda_margin_v = min over time of V_DDA - max(PT_P, PT_N, VS).
+.include ../spice/pwrstage.spice
+VDDS vdds 0 {vdd}
+* ---------- part 1
+CP1 pp1 pn1 23n
+L1 lp1 li1 220u
+RL1 li1 ln1 4.9 tc1=0.0039
+CS1 vs1 cs1e 10u
+RCS1 cs1e 0 20m
+IB1 ib1 0 10n
+VSP1 sp1i 0 PWL(0 {vdd} 3.2u {vdd} 3.205u 0)
+VSN1 sn1i 0 PWL(0 0 10.4u 0 10.405u {vdd})
+VA1 a1i 0 PWL(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 3.3u 0 3.305u {vdd} 10.3u {vdd} 10.305u 0)
+VB1 b1i 0 PWL(0 0 2u 0 2.005u {vdd} 3.04u {vdd} 3.045u 0)
+XBS1 sp1 sp1i vdds 0 sg13g2_buf_2
+XBN1 sn1 sn1i vdds 0 sg13g2_buf_2
+XBA1 a1 a1i vdds 0 sg13g2_buf_2
+XBB1 bp1 b1i vdds 0 sg13g2_buf_2
+XS1 pp1 pn1 lp1 ln1 vs1 vh1 vdda1 vdds 0 sp1 sn1 a1 bp1 0 ib1 pwrstage
+.ic v(pp1)=2.7 v(pn1)=0 v(lp1)=0 v(ln1)=0 v(vs1)={vs} v(vdda1)=2.7 v(vh1)=2.7
+* ---------- part 2
+VPP pp2 0 PWL(0 0 12u 0 62u 2.9 112u 0 200u 0)
+VPN pn2 0 PWL(0 0 112u 0 162u 2.9 212u 0)
+RPP pp2 pp2r 100
+RPN pn2 pn2r 100
+VVS2 vs2 0 {vs}
+IB2 ib2 0 10n
+XM2 pp2r pn2r vs2 0 vh2 vdda2 0 ib2 maxsel
+XDC2 vdda2 0 decap
+RLD2 vdda2 0 50meg
+.ic v(vdda2)={vs}
+.control
+set num_threads=1
+save vdda1 vdda2 pp2r pn2r vs2 vh2
+tran 2n 212u 0 5n
+let edges = vector(7)
+let edges[0] = 1.0u
+let edges[1] = 2.0u
+let edges[2] = 3.04u
+let edges[3] = 3.2u
+let edges[4] = 3.3u
+let edges[5] = 10.3u
+let edges[6] = 10.4u
+let vdda_droop_v = 0
+let k = 0
+while k < 7
+  let te = edges[k]
+  let t0 = te - 5n
+  let t1 = te + 300n
+  meas tran vb find v(vdda1) at=$&t0
+  meas tran va find v(vdda1) at=$&t1
+  meas tran vm min v(vdda1) from=$&te to=$&t1
+  let ref = 0.5 * (vb + va - abs(vb - va))
+  let dr = ref - vm
+  echo "edge_$&k at $&te: before $&vb after $&va min $&vm droop $&dr"
+  if dr > vdda_droop_v
+    let vdda_droop_v = dr
+  end
+  let k = k + 1
+end
+let mpt = 0.5 * (v(pp2r) + v(pn2r) + abs(v(pp2r) - v(pn2r)))
+let mx = 0.5 * (mpt + v(vs2) + abs(mpt - v(vs2)))
+let mg = v(vdda2) - mx
+meas tran vdda_margin_v min mg from=5u to=212u
+meas tran vh_err max v(pp2r) from=5u to=112u
+print vdda_droop_v vdda_margin_v
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review of the architecture
+=================================
+
+The findings of the review of the architecture (DR-1 to DR-12) and of a second reading of the
+plan (R2-1 to R2-4), each with the fix that the design carries and the test or run in this
+project that covers it. "Runs" names a bench of signoff/himmel_flip.toml; where that bench does
+not run yet the row says so, and the row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - PKDET on V_H/8 with a 4 mV trip flips 0.30 rad late; MPPT falls to 86-93 % and peak
+       V_PT nears 3.35 V
+     - blocks MPPT and peak rows
+     - PKDET reads V_H in the V_DDA domain through a level-shifting follower; the tracker's own
+       amplifier decides, so its offset cancels; trip <= 3 mV on V_PT
+     - bench ``pkdet`` (own row pkdet_trip, max 3 mV); ``system`` prints flip_lag_deg (does not
+       run yet)
+   * - DR-2
+     - a plain cross-coupled V_DDA selector stops conducting when V_H and VS are within
+       abs(V_tp); V_DDA droops ~1 V
+     - breaks the circuit
+     - comparator-driven selector (common-gate comparator, V_H switch held open while A is
+       closed), 120 pF HV MOS decap
+     - bench ``maxsel`` (vdda_droop_v, vdda_margin_v; both missed in the first cut);
+       ``system`` own row vdda_margin (does not run yet)
+   * - DR-3
+     - ZCD enabled with A sees LX at its tripped level; BP is held open by a level clear and
+       the current runs in the body diode
+     - blocks transfer efficiency
+     - ZCD behind HV pass devices gated by the B switch; the sequencer arms on LX read below 0
+       after B closed and ends B on the comparator's rising edge
+     - bench ``zcd`` (delay, offset, arming); transfer_efficiency row in ``system`` (does not
+       run yet)
+   * - DR-4
+     - a slow divider gives a false peak after each transfer: a flip T/4 into every half
+       period
+     - breaks the circuit
+     - PKDET off the divider; divider compensated with MIM 7 : 1; PKDET locked during A and B
+       and blanked 64 clocks after B and after SYN; XFER read only after the blanking
+     - bench ``vdiv`` (settling, flatness); ``system`` own row flips_per_half (does not run
+       yet)
+   * - DR-5
+     - transfers on XFER's edge: with EW = 0 the step is under the hysteresis and V_PT climbs
+     - breaks the device rating
+     - transfers are level-triggered in rtl/seq.sv (another starts while XFER is high and
+       none runs)
+     - abuse run over EW 0 to 7 (not built; signoff/pending)
+   * - DR-6
+     - no voltage limit when the clock is missing or the generator sticks: V_PT reaches 3.4 to
+       3.8 V
+     - breaks the device rating in faults
+     - OVP crowbar (not built; see R2-4 for its reference)
+     - OVP bench and abuse runs (not built; signoff/pending)
+   * - DR-7
+     - FW 13 to 15 outlast the damped half period; the current has reversed when A opens
+     - breaks the circuit
+     - B timeout after 16 clocks; ZCD arming rules. The catch after a flip closes the B of
+       the flip's own current direction on the same edge as A opens, which is right for
+       FW <= 12 only (R2-2)
+     - abuse run over FW 0 to 15 (not built; signoff/pending)
+   * - DR-8
+     - a 20 ns dead time slews LX to the TG well diode; RST_N mid-flip opens A on 24 mA
+     - device over rating
+     - break-before-make of 3.3 ns set in the drivers (turn-off 1 ns, turn-on delayed); 16 pF
+       MIM across LX; a reset that finds A closed passes through the catch state
+     - bench ``ls`` (bbm_gap_ns); ``system`` own rows max_node and min_node (does not run
+       yet); abuse run reset mid-flip (not built)
+   * - DR-9
+     - the count starts mid half period: the first references hold half the charge and net
+       power falls 13-20 %
+     - blocks model agreement
+     - the count is the number of SYNs since reset; C1 charges from SYN1 to SYN2; DCDC_EN
+       first rises in half period 3; the bench releases reset at phase 0 of the PT current
+     - ``system`` own row first_dcdc_half (does not run yet); bench ``htgen`` runs the same
+       refresh pattern from reset
+   * - DR-10
+     - the eta_F window used the high-Q formula; TGs are weakest at mid-swing: eta ~0.69 at
+       ss_hot
+     - blocks flip efficiency at ss_hot
+     - rppd carries most of the loop (5.0 ohm a side); TG R_on specified at mid-swing
+     - bench ``tg`` (R_on at 0.3, 1.35, 2.4 V and loop_r_ohm); ``pwrstage`` flip_eff (0.688
+       at ss_hot in the first cut: missed)
+   * - DR-11
+     - a transistor-level sequencer makes ``system`` ~20 min a run
+     - breaks CI time
+     - clock only on request; sequencer of 27 flip-flops; measured cost is far above the
+       plan (doc/notes/system-cpu.md)
+     - CPU of ``system`` per corner (not yet measured: it does not run yet)
+   * - DR-12
+     - the V_DDA decap was left out of the area budget
+     - degrades margin
+     - 120 pF HV MOS decap (25,800 um^2, over the plan's 15,000)
+     - bench ``maxsel`` droop per edge; layout area when drawn
+   * - R2-1
+     - a half period that ends without a transfer leaves the tracker unable to resume (V_PT
+       near 2.5 V after a pause)
+     - breaks harvesting until reset
+     - rtl/seq.sv: PEAK after a half period with DCDC_EN and no transfer enters RESET (both
+       terminals grounded, C1 C2 C3 and the count cleared) and reruns the start-up
+     - the logic bench (not built; signoff/pending)
+   * - R2-2
+     - the catch after a flip leaves L's current with no path while ZCD picks a side; 23 mA
+       in a 50 ns gap moves LX 19 V
+     - device over rating
+     - partly: the catch closes the flip's own B on the same edge as A opens, with the
+       drivers' break-before-make; a reversed current (FW > 12) still takes the wrong side
+     - open; abuse run over FW and reset mid-flip (not built; signoff/pending)
+   * - R2-3
+     - ZCD misses its arming: B connects V_S to ground through L until the timeout
+     - wastes ~300 nJ a miss
+     - rtl/seq.sv: LX read above 0 on the third clock of B (one clock after the
+       synchroniser) ends B; below 0 arms it
+     - a run at EW = 0 with the worst offset (not built; signoff/pending)
+   * - R2-4
+     - OVP's trip of IBIAS x rppd moves +-10 % with the resistor and can crowbar normal
+       operation
+     - breaks harvesting at a corner
+     - OVP must take a reference that does not follow resistor process (e.g. an HBT bandgap),
+       budgeted with divider and comparator offset inside 3.3 to 3.9 V
+     - OVP (not built; signoff/pending)

@@ -1,0 +1,21 @@
+# Whole-circuit run: the CPU budget of the architecture does not hold
+
+**Seen:** the architecture (section 6, DR-11) budgets `system` at <= 10 minutes a corner on one
+thread: 6 cycles (46 ms), ~2,500 devices, the clock only on request. Measured here:
+- the sequencer alone (1,000 PSP transistors): ~75 ms a time point (16 us per device
+  evaluation, 4.7 Newton iterations a point; seq-ngspice-convergence.md);
+- the power stage's own benches: ~95 s for its pwrstage bench, ~7 minutes for 212 us of the
+  maxsel bench with the whole stage switching.
+
+**Estimate for `system`:** ~2,000 devices at ~16 us an evaluation and ~4 iterations is ~0.13 s
+a time point. Phase 1 at TMAX 1 us is >= 46,000 points (~1.7 h); each clocked microsecond
+needs ~160 points (4 MHz, ~40 points a cycle). With 16 us of blanking after every transfer
+and flip (~80 us clocked a half period, ~1 ms in all) that adds ~160,000 points (~6 h).
+
+**Cause:** PSP evaluations, not the node count, set the time; the sequencer's blanking, not
+its switching, sets the number of clocked points.
+
+**Fix (planned, not done):** the blanking and the wait for V_DIV made clock-free or shorter
+where the review's cases allow; TMAX raised in phase 1 where the trackers' accuracy allows it;
+the whole-circuit run split by corner across cores. Until `system` runs at all, its rows stay
+pending (signoff/pending).
