@@ -51,7 +51,7 @@ not run yet the row says so, and the row stands in signoff/pending.
      - transfers on XFER's edge: with EW = 0 the step is under the hysteresis and V_PT climbs
      - breaks the device rating
      - transfers are level-triggered in rtl/seq.sv (another starts while XFER is high and
-       none runs)
+       none runs after the blanking)
      - abuse run over EW 0 to 7 (not built; signoff/pending)
    * - DR-6
      - no voltage limit when the clock is missing or the generator sticks: V_PT reaches 3.4 to
@@ -105,7 +105,8 @@ not run yet the row says so, and the row stands in signoff/pending.
      - breaks harvesting until reset
      - rtl/seq.sv: PEAK after a half period with DCDC_EN and no transfer enters RESET (both
        terminals grounded, C1 C2 C3 and the count cleared) and reruns the start-up
-     - the logic bench (not built; signoff/pending)
+     - tb/seq_cases.sv in Icarus (tests/test_seq_cases.py: no_transfer_half_resets,
+       restart_clears_count), on the RTL only
    * - R2-2
      - the catch after a flip leaves L's current with no path while ZCD picks a side; 23 mA
        in a 50 ns gap moves LX 19 V
@@ -118,7 +119,8 @@ not run yet the row says so, and the row stands in signoff/pending.
      - wastes ~300 nJ a miss
      - rtl/seq.sv: LX read above 0 on the third clock of B (one clock after the
        synchroniser) ends B; below 0 arms it
-     - a run at EW = 0 with the worst offset (not built; signoff/pending)
+     - tb/seq_cases.sv in Icarus (missed_arming_ends_b_early), on the RTL only; a circuit run at
+       EW = 0 with the worst offset is not built (signoff/pending)
    * - R2-4
      - OVP's trip of IBIAS x rppd moves +-10 % with the resistor and can crowbar normal
        operation

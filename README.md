@@ -11,10 +11,13 @@ period after each flip, so that the transducer voltage is held at its optimum (r
 Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE Transactions
 on Power Electronics 41(4), 2025, sections II to V).
 
-**Status: first cut of every block on transistors; the whole circuit does not simulate yet.**
-The blocks run alone in their benches. The whole-circuit bench stops in ngspice on the
-sequencer's standard-cell netlist, and its cost is far above the plan (doc/notes/). Every row
-not met stands in signoff/pending with its best figure.
+**Status: first cut of every block on transistors; the whole circuit gives no figure yet.**
+The blocks run alone in their benches. In `signoff run` the whole-circuit bench had not
+finished after its 15 minutes at tt and ss_hot, stopped with 'timestep too small' within 1 us
+at ff_cold and ff_hot, and lost its operating point at ss_cold; the sequencer's standard-cell
+netlist alone stops ngspice, and the cost of a run is far above the plan (doc/notes/). The
+last `signoff run` ended SIGNOFF OPEN. Every row not met stands in signoff/pending with its
+best figure.
 
 ## Block diagram
 
@@ -53,16 +56,16 @@ not met stands in signoff/pending with its best figure.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff sim
-signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench, unless a row says
-otherwise. Rows of the specification that have no figure yet are in signoff/pending.
+All figures are from the schematic (no block is drawn yet): rows marked `signoff run` come
+from the last whole `signoff run signoff/himmel_flip.toml`, the others from `signoff sim
+signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while designing. Rows of the specification that have no figure yet are in signoff/pending.
 
 | figure | bench | value | limit |
 |---|---|---|---|
 | DCDC_EN duty, generator alone, each half period | htgen, five corners | 49.1 to 50.0 % | 47 to 53 % (on the whole circuit) |
-| DCDC_EN duty, generator alone, 30 mismatch samples | htgen, tt | 47.9 to 50.8 % | 44 to 56 % |
-| tracker phase margin, PKDET / VMTH load | tracker, tt | 82.8 / 83.3 deg | >= 45 deg |
-| PKDET trip referred to V_PT | pkdet, tt / ss_cold / ff_hot | 0.98 / 1.52 / 0.40 mV | <= 3 mV (own row) |
+| DCDC_EN duty, generator alone, 30 mismatch samples | htgen, tt, `signoff run` | 47.9 to 50.8 % | 44 to 56 % |
+| tracker phase margin, both loads | tracker, five corners, `signoff run` | 82.1 to 83.9 deg | >= 45 deg |
+| PKDET trip referred to V_PT | pkdet, five corners, `signoff run` | 0.40 to 1.52 mV | <= 3 mV (own row) |
 | TG R_on at 0.3 / 1.35 / 2.4 V; loop R | tg, tt | 0.36 / 1.12 / 2.48 ohm; 17.2 ohm | loop 16.0 to 21.8 ohm |
 | driver delay; break-before-make gap | ls, tt | 6.3 ns; 3.3 ns | <= 20 ns; 1 to 5 ns |
 | flip efficiency, power stage alone | pwrstage, tt / ss_hot | 0.739 / 0.688 | >= 0.70 |
@@ -70,8 +73,9 @@ otherwise. Rows of the specification that have no figure yet are in signoff/pend
 | V_DDA droop per edge; margin | maxsel, tt | 0.369 V; -0.155 V | <= 0.2 V; >= -0.1 V |
 | ZCD delay; offset | zcd, tt | 91 ns; -1.5 mV | <= 30 ns; <= 2 mV |
 | divider ratio; settling to 0.5 mV | vdiv, tt | 0.1250; 0.99 us | |
-| whole circuit: net power, duty, flips, transfers | system | no figure: does not run yet | signoff/pending |
-| CPU of system per corner | system | not measured: does not run yet | |
+| sequencer, directed cases of the review (RTL) | tb/seq_cases.sv in Icarus | 8 of 8 pass | |
+| whole circuit: net power, duty, flips, transfers | system, five corners | no figure: see Status | signoff/pending |
+| CPU of system per corner | system | more than 15 minutes at tt and ss_hot (capped) | |
 
 ## Tools this project needs
 
@@ -87,7 +91,8 @@ otherwise. Rows of the specification that have no figure yet are in signoff/pend
 
 `make` alone builds the sequencer's netlist (Yosys, then tools/netlist2spice.py, a generator:
 build/seq/seq.spice is its output and is not committed). `make smoke` runs the sequencer's RTL
-in Icarus and prints its trace. CI runs `.ci/run`, which installs what the tests use and then
+in Icarus and prints its trace; tests/test_seq_cases.py runs its directed cases
+(tb/seq_cases.sv). CI runs `.ci/run`, which installs what the tests use and then
 runs `make check`.
 
 ## Files

@@ -21,3 +21,9 @@ system-cpu.md.
 
 **Cause:** not found yet. **Fix:** open; the whole-circuit rows stay pending until the
 sequencer's netlist simulates (signoff/pending).
+
+**In the whole circuit (`signoff run`, bench system, 15 minutes a corner):** tt and ss_hot had
+not finished; ff_cold and ff_hot stopped with 'timestep too small' at node pt_n within 1 us
+(while reset grounds both transducer terminals); ss_cold and the V_OC = 0.4 V run at ss_hot
+lost their operating point ('Transient op failed'). The power stage's own bench met the same
+message when two copies of the stage shared one deck (doc/notes/pwr-* and its bench's header).
