@@ -5,14 +5,16 @@ maxsel bench: droop of V_DDA on each driver edge, and V_DDA margin over transduc
 *   minus the lowest V_DDA within 300 ns after it. vdda_droop_v is the largest.
 * Part 2 (margin): a second maxsel with decap and a 50 nA load on V_DDA, HOLD low; PT_P
 *   rises 0 -> 2.9 V and falls, then PT_N does the same, at 58 mV/us (100x the transducer's
-*   fastest slope at V_OC 0.7 V), crossing VS = {vs} both ways.
+*   fastest slope at V_OC 0.7 V), crossing VS = {vs} both ways. Each PT node carries C_P
+*   (23 nF) to ground, behind 100 ohm.
 *   vdda_margin_v = min over time of V_DDA - max(PT_P, PT_N, VS).
 * Part 3 (margin at the real slope): two more maxsel, each with decap and 50 nA load, HOLD
 *   low; V_PT is a 2.7 V peak, 130 Hz sine near VS: (a) PT_P from 2.45 V rising (0.93 mV/us
-*   at the crossing), (b) PT_N from 2.56 V falling (0.75 mV/us). vdda_margin_slow_v = the
-*   lower of the two minima of V_DDA - max(PT_P, PT_N, VS) from 20 us on.
-*   maxsel_current_na: what the cell draws from V_H and VS (sources less load and decap
-*   currents), averaged over 20-60 us: (a) with VS chosen, (b) with V_H chosen; the larger.
+*   at the crossing), (b) PT_N from 2.56 V falling (0.75 mV/us), each behind 100 ohm with C_P
+*   (23 nF) to ground. vdda_margin_slow_v = the lower of the two minima of
+*   V_DDA - max(PT_P, PT_N, VS) from 20 us on.
+*   maxsel_current_na: what maxsel (a) draws from PT and VS, less the load, averaged over
+*   20-60 us, with VS chosen and V_DDA still (its larger state: side A's output is on).
 .include ../spice/pwrstage.spice
 VDDS vdds 0 {vdd}
 * ---------- part 1
@@ -37,33 +39,39 @@ VPP pp2 0 PWL(0 0 12u 0 62u 2.9 112u 0 200u 0)
 VPN pn2 0 PWL(0 0 112u 0 162u 2.9 212u 0)
 RPP pp2 pp2r 100
 RPN pn2 pn2r 100
+* C_P as the selector sees it: from the high terminal to ground (the other one is grounded by
+* SP or SN); without it a 1 ns, 30 mV dip from the selector's switching edge showed in V_H
+CP2A pp2r 0 23n
+CP2B pn2r 0 23n
 VVS2 vs2 0 {vs}
 IB2 ib2 0 10n
 XM2 pp2r pn2r vs2 0 vh2 vdda2 0 ib2 maxsel
 XDC2 vdda2 0 decap
 RLD2 vdda2 0 50meg
-.ic v(vdda2)={vs}
+.ic v(vdda2)={vs} v(pp2r)=0 v(pn2r)=0
 * ---------- part 3
 VP3A pp3a 0 SIN(0 2.7 130 0 0 65.14)
 RP3A pp3a pp3ar 100
+CP3A pp3ar 0 23n
 VS3A vs3a 0 {vs}
 IB3A ib3a 0 10n
-XM3A pp3ar 0 vs3a 0 vh3a vdda3a 0 ib3a maxsel
-VC3A vdda3a vdda3ac 0
-XDC3A vdda3ac 0 decap
+VM3A pp3ar pp3am 0
+XM3A pp3am 0 vs3a 0 vh3a vdda3a 0 ib3a maxsel
+XDC3A vdda3a 0 decap
 RLD3A vdda3a 0 50meg
 VP3B pn3b 0 SIN(0 2.7 130 0 0 108.53)
 RP3B pn3b pn3br 100
+CP3B pn3br 0 23n
 VS3B vs3b 0 {vs}
 IB3B ib3b 0 10n
-XM3B 0 pn3br vs3b 0 vh3b vdda3b 0 ib3b maxsel
-VC3B vdda3b vdda3bc 0
-XDC3B vdda3bc 0 decap
+VM3B pn3br pn3bm 0
+XM3B 0 pn3bm vs3b 0 vh3b vdda3b 0 ib3b maxsel
+XDC3B vdda3b 0 decap
 RLD3B vdda3b 0 50meg
-.ic v(vdda3a)={vs} v(vdda3b)={vs}
+* no .ic here: the operating point starts part 3 consistent (forced starts stalled ngspice)
 .control
 set num_threads=1
-save vdda1 vdda2 pp2r pn2r vs2 vh2 vs3a vs3b vdda3a vdda3b pp3ar pn3br i(VP3A) i(VS3A) i(VC3A) i(VP3B) i(VS3B) i(VC3B)
+save vdda1 vdda2 pp2r pn2r vs2 vh2 vs3a vs3b vdda3a vdda3b pp3ar pn3br i(VM3A) i(VS3A)
 tran 2n 212u 0 5n
 let edges = vector(7)
 let edges[0] = 1.0u
@@ -103,14 +111,9 @@ let vdda_margin_slow_v = marg_a
 if marg_b < marg_a
   let vdda_margin_slow_v = marg_b
 end
-let ia = -i(VP3A) - i(VS3A) - v(vdda3a) / 50meg - i(VC3A)
-let ib = -i(VP3B) - i(VS3B) - v(vdda3b) / 50meg - i(VC3B)
+let ia = i(VM3A) - i(VS3A) - v(vdda3a) / 50meg
 meas tran cur_a avg ia from=20u to=60u
-meas tran cur_b avg ib from=20u to=60u
 let maxsel_current_na = 1e9 * cur_a
-if cur_b > cur_a
-  let maxsel_current_na = 1e9 * cur_b
-end
 print vdda_droop_v vdda_margin_v vdda_margin_slow_v maxsel_current_na
 .endc
 .end

@@ -1,4 +1,5 @@
 zcd bench: delay, offset and current of the gated zero-crossing detector
+.include ../spice/zcd.spice
 * P side, the B phase as it runs: LX_P at 2.7 V (energize), A opens and LX_P falls to the
 * body diode (-0.8 V) in 5 ns, B closes 45 ns later: LX_P = -I x 2.5 ohm = -30 mV, rising at
 * 11 mA/us x 2.5 ohm = 27.5 mV/us through 0 (at 2.14 us) and on to +30 mV. LX_P through the

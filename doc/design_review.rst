@@ -27,9 +27,10 @@ not run yet the row says so, and the row stands in signoff/pending.
      - a plain cross-coupled V_DDA selector stops conducting when V_H and VS are within
        abs(V_tp); V_DDA droops ~1 V
      - breaks the circuit
-     - comparator-driven selector (common-gate comparator, V_H switch held open while A is
-       closed), 120 pF HV MOS decap
-     - bench ``maxsel`` (vdda_droop_v, vdda_margin_v; both missed in the first cut);
+     - comparator-driven selector: one latch drives both switches, set by two comparators
+       with +-15 mV hysteresis; V_H switch held open while A is closed; 120 pF HV MOS decap
+     - bench ``maxsel`` (margin -0.090 V fast ramp, -0.034 V at 130 Hz: met; droop 0.329 V
+       on the A-off edge: missed, gate charge above the DR-12 budget);
        ``system`` own row vdda_margin (does not run yet)
    * - DR-3
      - ZCD enabled with A sees LX at its tripped level; BP is held open by a level clear and
@@ -37,8 +38,8 @@ not run yet the row says so, and the row stands in signoff/pending.
      - blocks transfer efficiency
      - ZCD behind HV pass devices gated by the B switch; the sequencer arms on LX read below 0
        after B closed and ends B on the comparator's rising edge
-     - bench ``zcd`` (delay, offset, arming); transfer_efficiency row in ``system`` (does not
-       run yet)
+     - bench ``zcd`` (delay 11.9 ns at tt, 22.4 ns at ss_cold; offset; arming);
+       transfer_efficiency row in ``system`` (does not run yet)
    * - DR-4
      - a slow divider gives a false peak after each transfer: a flip T/4 into every half
        period

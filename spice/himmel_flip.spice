@@ -8,7 +8,7 @@
 .include pwrstage.spice
 .include pkdet.spice
 .include vmth.spice
-.include ../cells/zcd.spice
+.include zcd.spice
 .include ../build/seq/seq.spice
 
 .subckt himmel_flip PT_P PT_N LX_P LX_N VS VDD VSS IBIAS CLK CLK_REQ RST_N

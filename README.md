@@ -48,7 +48,7 @@ best figure.
 | tracker, comparator | cells/tracker.spice, cells/tracker_vsh.spice, cells/hcmp.spice | |
 | peak detector, V_m threshold | spice/pkdet.spice, spice/vmth.spice | compositions |
 | polarity comparator | cells/pncmp.spice | |
-| zero-current detector | cells/zcd_cmp.spice, cells/zcd.spice | |
+| zero-current detector | cells/zcd_cmp.spice, spice/zcd.spice | leaf and composition |
 | half-time generator | cells/htgen.spice | the technique |
 | bias | cells/bias.spice | |
 | sequencer | rtl/seq.sv -> build/seq/seq.spice | SystemVerilog, Yosys to sg13g2 cells |
@@ -68,10 +68,10 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
 | PKDET trip referred to V_PT | pkdet, five corners, `signoff run` | 0.40 to 1.52 mV | <= 3 mV (own row) |
 | TG R_on at 0.3 / 1.35 / 2.4 V; loop R | tg, tt | 0.36 / 1.12 / 2.48 ohm; 17.2 ohm | loop 16.0 to 21.8 ohm |
 | driver delay; break-before-make gap | ls, tt | 6.3 ns; 3.3 ns | <= 20 ns; 1 to 5 ns |
-| flip efficiency, power stage alone | pwrstage, tt / ss_hot | 0.739 / 0.688 | >= 0.70 |
-| transfer efficiency, power stage alone | pwrstage, tt / ss_hot | 90.3 / 88.9 % | >= 85 % |
-| V_DDA droop per edge; margin | maxsel, tt | 0.369 V; -0.155 V | <= 0.2 V; >= -0.1 V |
-| ZCD delay; offset | zcd, tt | 91 ns; -1.5 mV | <= 30 ns; <= 2 mV |
+| flip efficiency, power stage alone | pwrstage, tt / ss_hot | 0.728 / 0.688 (ss_hot with the earlier selector) | >= 0.70 |
+| transfer efficiency, power stage alone | pwrstage, tt / ss_hot | 89.8 / 88.9 % (ss_hot with the earlier selector) | >= 85 % |
+| V_DDA droop, worst edge; margin, fast ramp / 130 Hz | maxsel, tt | 0.329 V; -0.090 / -0.034 V | <= 0.2 V; >= -0.1 V |
+| ZCD delay; offset | zcd, tt / ss_cold | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
 | divider ratio; settling to 0.5 mV | vdiv, tt | 0.1250; 0.99 us | |
 | sequencer, directed cases of the review (RTL) | tb/seq_cases.sv in Icarus | 8 of 8 pass | |
 | whole circuit: net power, duty, flips, transfers | system, five corners | no figure: see Status | signoff/pending |

@@ -35,4 +35,4 @@
    OC slewing at 5 nA), its two outputs are both near mid-level and both selector switches
    are open. (c) Margin -0.16 V while PT_N falls at 58 mV/us (100x the real slope): the
    comparator's ~3 us lag. Next steps: derive both selector gates from one latch so one is
-   always closed; a small hysteresis; re-measure the droop.
+   always closed; a small hysteresis; re-measure the droop. Done: see pwr-maxsel-latch.md.
