@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -80 120 -80 {}
+L 4 120 -80 120 80 {}
+L 4 120 80 -120 80 {}
+L 4 -120 80 -120 -80 {}
+B 5 137.5 -62.5 142.5 -57.5 {name=PT_P dir=inout sim_pinnumber=1}
+L 4 120 -60 140 -60 {}
+T {PT_P} 115 -66 0 1 0.2 0.2 {}
+B 5 137.5 -42.5 142.5 -37.5 {name=PT_N dir=inout sim_pinnumber=2}
+L 4 120 -40 140 -40 {}
+T {PT_N} 115 -46 0 1 0.2 0.2 {}
+B 5 137.5 -22.5 142.5 -17.5 {name=VS dir=inout sim_pinnumber=3}
+L 4 120 -20 140 -20 {}
+T {VS} 115 -26 0 1 0.2 0.2 {}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=HOLD dir=in sim_pinnumber=4}
+L 4 -140 -60 -120 -60 {}
+T {HOLD} -115 -66 0 0 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=VH dir=out sim_pinnumber=5}
+L 4 120 0 140 0 {}
+T {VH} 115 -6 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=VDDA dir=out sim_pinnumber=6}
+L 4 120 20 140 20 {}
+T {VDDA} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=VSS dir=inout sim_pinnumber=7}
+L 4 120 40 140 40 {}
+T {VSS} 115 34 0 1 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=IB dir=inout sim_pinnumber=8}
+L 4 120 60 140 60 {}
+T {IB} 115 54 0 1 0.2 0.2 {}
+T {@symname} -120 -110 0 0 0.3 0.3 {}
+T {@name} -120 85 0 0 0.25 0.25 {}

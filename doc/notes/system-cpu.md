@@ -19,3 +19,9 @@ its switching, sets the number of clocked points.
 where the review's cases allow; TMAX raised in phase 1 where the trackers' accuracy allows it;
 the whole-circuit run split by corner across cores. Until `system` runs at all, its rows stay
 pending (signoff/pending).
+
+**Measured (tt, the committed netlist, one thread, outside CI):** the operating point failed
+(gmin and source stepping) and the transient operating point took ~5 minutes; the transient
+then ran 14.4 us of the reset phase in ~14 minutes (7,533 time points, 77,948 iterations,
+about 10 a point) and stopped with 'timestep too small' at node pt_n, while both transducer
+terminals were grounded and the clock ran for the reset.
