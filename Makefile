@@ -1,5 +1,5 @@
 # himmel-flip: build, main job and tests. Run from the project's root.
-#   make            the sequencer's netlist (Yosys on the kit's cells) and its SPICE view
+#   make            the leaf cells' netlists (xschem) and the sequencer's (Yosys on the kit's cells)
 #   make system     the whole-circuit bench at tt, printing its figures (the main job)
 #   make check      the tests: pytest, then signoff run on each configuration in signoff/
 #   make smoke      a behavioural run of the sequencer in Icarus (prints its trace)
@@ -12,9 +12,17 @@ LIB      := build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all seq system check test signoff smoke clean
+.PHONY: all cells seq system check test signoff smoke clean
 
-all: seq
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+
+all: cells seq
+
+# leaf cells: cells/NAME.sch (with its symbol cells/NAME.sym) -> build/cells/NAME.spice
+cells: $(CELLS:%=build/cells/%.spice)
+
+$(CELLS:%=build/cells/%.spice): $(wildcard cells/*.sch cells/*.sym) tools/netlist_cells.sh
+	sh tools/netlist_cells.sh build/cells
 
 seq: build/seq/seq.spice
 
@@ -29,7 +37,7 @@ build/seq/seq.json: rtl/seq.sv flow/synth.ys $(LIB)
 build/seq/seq.spice: build/seq/seq.json tools/netlist2spice.py
 	python3 tools/netlist2spice.py $< rtl/seq.sv $(KIT)/spice/sg13g2_stdcell.spice $@
 
-system: seq
+system: cells seq
 	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt
 
 smoke: rtl/seq.sv tb/seq_smoke.sv
@@ -40,7 +48,7 @@ smoke: rtl/seq.sv tb/seq_smoke.sv
 test:
 	python3 -m pytest -q tests
 
-signoff: seq
+signoff: cells seq
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff

@@ -38,19 +38,19 @@ best figure.
 
 | block | file | kind |
 |---|---|---|
-| ground switches | cells/nsw_lx.spice, cells/nsw_pt.spice | sg13_hv NMOS |
-| output switch | cells/psw.spice | sg13_hv PMOS, well at max(LX, VS) |
-| flip / energize switch | cells/tg.spice | sg13_hv TG with 5 ohm rppd |
-| driver | cells/ls_buf.spice | level shifter VDD to V_DDA, break-before-make |
-| selectors | cells/maxsel.spice, cells/decap.spice | V_H and V_DDA, decap |
+| ground switches | cells/nsw_lx.sch, cells/nsw_pt.sch | sg13_hv NMOS |
+| output switch | cells/psw.sch | sg13_hv PMOS, well at max(LX, VS) |
+| flip / energize switch | cells/tg.sch | sg13_hv TG with 5 ohm rppd |
+| driver | cells/ls_buf.sch | level shifter VDD to V_DDA, break-before-make |
+| selectors | cells/maxsel.sch, cells/decap.sch | V_H and V_DDA, decap |
 | power stage | spice/pwrstage.spice | composition |
-| divider | cells/vdiv.spice | rhigh string, MIM compensated |
-| tracker, comparator | cells/tracker.spice, cells/tracker_vsh.spice, cells/hcmp.spice | |
+| divider | cells/vdiv.sch | rhigh string, MIM compensated |
+| tracker, comparator | cells/tracker.sch, cells/tracker_vsh.sch, cells/hcmp.sch | |
 | peak detector, V_m threshold | spice/pkdet.spice, spice/vmth.spice | compositions |
-| polarity comparator | cells/pncmp.spice | |
-| zero-current detector | cells/zcd_cmp.spice, spice/zcd.spice | leaf and composition |
-| half-time generator | cells/htgen.spice | the technique |
-| bias | cells/bias.spice | |
+| polarity comparator | cells/pncmp.sch | |
+| zero-current detector | cells/zcd_cmp.sch, spice/zcd.spice | leaf and composition |
+| half-time generator | cells/htgen.sch | the technique |
+| bias | cells/bias.sch | |
 | sequencer | rtl/seq.sv -> build/seq/seq.spice | SystemVerilog, Yosys to sg13g2 cells |
 | top | spice/himmel_flip.spice | composition |
 
@@ -81,7 +81,7 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
 
 - `signoff`, the sign-off command of this machine (`signoff help`). It is the project's
   sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed off.
-- ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog (for `make
+- ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc, Yosys with read_slang, Icarus Verilog (for `make
   smoke`), Python 3 with NumPy and pytest, GNU make, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Commands
@@ -89,15 +89,20 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
     make system     # the main job: the whole-circuit bench at tt, printing its figures
     make check      # the tests: pytest, then signoff run on each configuration in signoff/
 
-`make` alone builds the sequencer's netlist (Yosys, then tools/netlist2spice.py, a generator:
-build/seq/seq.spice is its output and is not committed). `make smoke` runs the sequencer's RTL
+`make` alone netlists the leaf cells (xschem) and builds the sequencer's netlist (Yosys, then
+tools/netlist2spice.py, a generator: build/seq/seq.spice is its output and is not committed).
+The schematics were converted once from the first hand-written netlists by tools/spice2sch.py
+(each sheet's header says so) and are the source since; the converted netlists were compared
+device by device with the hand-written ones, and benches tg, ls, pkdet and htgen gave the same
+figures on both at tt. `make smoke` runs the sequencer's RTL
 in Icarus and prints its trace; tests/test_seq_cases.py runs its directed cases
 (tb/seq_cases.sv). CI runs `.ci/run`, which installs what the tests use and then
 runs `make check`.
 
 ## Files
 
-cells/ leaf cells (hand-written SPICE); spice/ compositions and the top cell; rtl/ the
+cells/ leaf cells as xschem schematics with their symbols (netlisted by `make cells` through
+tools/netlist_cells.sh into build/cells/); spice/ hand-written compositions and the top cell; rtl/ the
 sequencer; tb/ its behavioural run; benches/ ngspice decks; himmel_flip/measure.py the
 measurements of the whole-circuit run (product code, tests in tests/); signoff/ the
 configuration, the locked limits and the open items; doc/design_review.rst the review table;

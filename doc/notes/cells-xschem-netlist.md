@@ -11,7 +11,7 @@
    each cell's symbol. It then cuts each `.subckt CELL ... .ends` block out of the result. The
    port order still comes from the symbol (`cells/CELL.sym`).
 2. **A wrong kit folder.** The shell here sets `PDK=sky130A`. The kit's xschemrc takes its
-   model and menu folders from `$PDK`, so it stopped at `/opt/pdk/sky130A/.../xschem-drc`.
+   model and menu folders from `$PDK`, so it stopped at the sky130A kit's folder.
    Netlisting still went on, because the symbols are found by the xschemrc's own folder.
    Fix: the script runs xschem with `PDK=ihp-sg13g2`.
 3. **Silent errors.** xschem exited 10 on the generated sheet and printed no reason: with `-q`

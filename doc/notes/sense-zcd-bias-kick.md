@@ -13,7 +13,7 @@ first guess (stage 1 too slow because of stage 2's gate load) was wrong: shrinki
 made it slower (133 ns at tt).
 
 **Fix.** Current sources with their sources on VDD and the enable switches at their drains
-(cells/zcd_cmp.spice): the switch edge now reaches VBP only through the drain overlap.
+(cells/zcd_cmp.sch): the switch edge now reaches VBP only through the drain overlap.
 benches/zcd.sp: delay 11.9 ns at tt and 22.4 ns at ss_cold; offset -1.43 / -1.00 mV;
 2.65 / 1.97 uA a side while enabled.
 
