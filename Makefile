@@ -3,6 +3,7 @@
 #   make system     the whole-circuit bench at tt, printing its figures (the main job)
 #   make check      the tests: pytest, then signoff run on each configuration in signoff/
 #   make smoke      a behavioural run of the sequencer in Icarus (prints its trace)
+#   make seq-slice  the sequencer alone on transistors, a 100 us clocked slice at tt
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
@@ -12,7 +13,7 @@ LIB      := build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells seq system check test signoff smoke clean
+.PHONY: all cells seq system seq-slice check test signoff smoke clean
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 
@@ -39,6 +40,14 @@ build/seq/seq.spice: build/seq/seq.json tools/netlist2spice.py
 
 system: cells seq
 	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt
+
+# the sequencer alone on transistors, 100 us clocked from reset (about an hour of CPU a corner)
+build/bench/clock_200ps.inc: tools/clock_pwl.py
+	mkdir -p build/bench
+	python3 tools/clock_pwl.py vosc osc 250 0.2 100000 > $@
+
+seq-slice: seq build/bench/clock_200ps.inc
+	signoff sim signoff/himmel_flip.toml seq_slice --corner tt --out build/seq-slice-tt
 
 smoke: rtl/seq.sv tb/seq_smoke.sv
 	mkdir -p build/seq

@@ -74,6 +74,8 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
 | ZCD delay; offset | zcd, tt / ss_cold | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
 | divider ratio; settling to 0.5 mV | vdiv, tt | 0.1250; 0.99 us | |
 | sequencer, directed cases of the review (RTL) | tb/seq_cases.sv in Icarus | 8 of 8 pass | |
+| sequencer on transistors: 100 us clocked slice, CPU | seq_slice, tt / ss_cold (run outside CI) | 3,480 / 3,858 s | |
+| sequencer supply current, clocked / clock stopped | seq_slice, tt | 1.81 uA / 23.1 nA | leakage <= 50 nA |
 | whole circuit: net power, duty, flips, transfers | system, five corners | no figure: see Status | signoff/pending |
 | CPU of system per corner | system | more than 15 minutes at tt and ss_hot (capped) | |
 

@@ -25,3 +25,12 @@ pending (signoff/pending).
 then ran 14.4 us of the reset phase in ~14 minutes (7,533 time points, 77,948 iterations,
 about 10 a point) and stopped with 'timestep too small' at node pt_n, while both transducer
 terminals were grounded and the clock ran for the reset.
+
+**Measured on the sequencer alone (bench seq_slice, 100 us, 200 ps clock edges, one thread; the
+deck as run had the same clock corners written inline, now made by tools/clock_pwl.py;
+outside CI):** tt 3,480 s of CPU (48,416 time points, 173,567 iterations, ~72 ms a point, ~96
+accepted points a clock period), ss_cold 3,858 s. At that rate the ~240 us of clocking that
+`system` needs would cost ~2.3 h for the sequencer alone: the plan's budget for `system` (10
+minutes a corner) is out of reach with a transistor-level sequencer and must be revisited.
+Supply current of the sequencer in that run: clocked in IDLE 1.81 uA (tt) and 1.39 uA
+(ss_cold); clock stopped (leakage) 23.1 nA (tt) and 1.5 nA (ss_cold).
