@@ -2,7 +2,6 @@
 #   make            the leaf cells' netlists (xschem) and the sequencer's (Yosys on the kit's cells)
 #   make system     the whole-circuit bench at tt, printing its figures (the main job)
 #   make check      the tests: pytest, then signoff run on each configuration in signoff/
-#   make smoke      a behavioural run of the sequencer in Icarus (prints its trace)
 #   make seq-slice  the sequencer alone on transistors, a 100 us clocked slice at tt
 
 ifndef PDK_ROOT
@@ -13,7 +12,7 @@ LIB      := build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells seq system seq-slice check test signoff smoke clean
+.PHONY: all cells seq system seq-slice check test signoff clean
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 
@@ -48,11 +47,6 @@ build/bench/clock_200ps.inc: tools/clock_pwl.py
 
 seq-slice: seq build/bench/clock_200ps.inc
 	signoff sim signoff/himmel_flip.toml seq_slice --corner tt --out build/seq-slice-tt
-
-smoke: rtl/seq.sv tb/seq_smoke.sv
-	mkdir -p build/seq
-	iverilog -g2012 -o build/seq/smoke rtl/seq.sv tb/seq_smoke.sv
-	vvp -n build/seq/smoke
 
 test:
 	python3 -m pytest -q tests

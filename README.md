@@ -83,8 +83,7 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
 
 - `signoff`, the sign-off command of this machine (`signoff help`). It is the project's
   sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed off.
-- ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc, Yosys with read_slang, Icarus Verilog (for `make
-  smoke`), Python 3 with NumPy and pytest, GNU make, and the ihp-sg13g2 kit under `PDK_ROOT`.
+- ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, GNU make, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Commands
 
@@ -96,16 +95,16 @@ tools/netlist2spice.py, a generator: build/seq/seq.spice is its output and is no
 The schematics were converted once from the first hand-written netlists by tools/spice2sch.py
 (each sheet's header says so) and are the source since; the converted netlists were compared
 device by device with the hand-written ones, and benches tg, ls, pkdet and htgen gave the same
-figures on both at tt. `make smoke` runs the sequencer's RTL
-in Icarus and prints its trace; tests/test_seq_cases.py runs its directed cases
-(tb/seq_cases.sv). CI runs `.ci/run`, which installs what the tests use and then
+figures on both at tt. tests/test_seq_cases.py runs the sequencer's
+directed cases in Icarus (tb/seq_cases.sv); `make seq-slice` runs the sequencer alone on
+transistors (about an hour of CPU). CI runs `.ci/run`, which installs what the tests use and then
 runs `make check`.
 
 ## Files
 
 cells/ leaf cells as xschem schematics with their symbols (netlisted by `make cells` through
 tools/netlist_cells.sh into build/cells/); spice/ hand-written compositions and the top cell; rtl/ the
-sequencer; tb/ its behavioural run; benches/ ngspice decks; himmel_flip/measure.py the
+sequencer; tb/ its directed cases; benches/ ngspice decks; himmel_flip/measure.py the
 measurements of the whole-circuit run (product code, tests in tests/); signoff/ the
 configuration, the locked limits and the open items; doc/design_review.rst the review table;
 doc/notes/ design failures with cause and fix.
