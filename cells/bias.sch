@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: converted from the hand-written netlist cells/bias.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-bias: the chip's bias mirror (architecture, section 4). IBIAS is the pin into which the host
+T {bias: the chip's bias mirror (architecture, section 4). IBIAS is the pin into which the host
 pushes 100 nA from VDD; a diode-connected hv NMOS sinks it, and six hv NMOS outputs each sink
 a fixed 10 nA (1:10) from the blocks' bias inputs.
 hv NMOS throughout: some users sit in the V_DDA domain, so an output may stand at up to 3.6 V

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {decap: converted from the hand-written netlist cells/decap.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-decap: HV MOS decoupling capacitor for V_DDA (architecture, section 4: at least 70 pF).
+T {decap: HV MOS decoupling capacitor for V_DDA (architecture, section 4: at least 70 pF).
 Gate on the rail, channel to ground; V_DDA >= 1.5 V keeps it in strong inversion.
 Ports: P  rail (V_DDA); VSS ground} 0 -115 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_P lab=P}

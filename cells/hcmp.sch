@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hcmp: converted from the hand-written netlist cells/hcmp.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-hcmp: hysteresis comparator that squares the tracker's decision node to VDD logic.
+T {hcmp: hysteresis comparator that squares the tracker's decision node to VDD logic.
 The decision node rests near VSUP and falls when the tracker decides, so the input device
 is a PMOS from VSUP: it trips ~0.5 V below VSUP, a short swing for the few pA the
 tracker has at the turn. Input stage (VSUP domain): PMOS input current-limited to 5 nA into

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ls_buf: converted from the hand-written netlist cells/ls_buf.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-ls_buf: level shifter VDD -> V_DDA and gate driver of one power switch, true and complement.
+T {ls_buf: level shifter VDD -> V_DDA and gate driver of one power switch, true and complement.
 Break-before-make is set here: the off edge runs straight through (X falls fast, the NAND
 output rises at once), the on edge waits for a delayed copy (ON_D), so a switch turning off
 and another turning on from the same clock edge are apart by the delay chain's ~3 ns.

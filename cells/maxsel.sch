@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {maxsel: converted from the hand-written netlist cells/maxsel.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-maxsel: V_H = max(PT_P, PT_N) and V_DDA = max(V_H, VS).
+T {maxsel: V_H = max(PT_P, PT_N) and V_DDA = max(V_H, VS).
 V_H comes from two cross-coupled PMOS. V_DDA comes from one latch that closes exactly one
 of two selector PMOS with full drive (design review DR-2: a plain cross-coupled pair leaves
 V_DDA unfed while V_H and VS are within |V_tp|). A weak cross-coupled pair beside them

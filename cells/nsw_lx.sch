@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nsw_lx: converted from the hand-written netlist cells/nsw_lx.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-nsw_lx: ground switch of an inductor node (NSW_BP: LX_P to 0, NSW_BN: LX_N to 0).
+T {nsw_lx: ground switch of an inductor node (NSW_BP: LX_P to 0, NSW_BN: LX_N to 0).
 Ports: D  inductor node
        G  gate, V_DDA-domain logic, high = closed
        VSS ground (source and substrate)} 0 -130 0 0 0.35 0.35 {}

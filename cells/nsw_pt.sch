@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nsw_pt: converted from the hand-written netlist cells/nsw_pt.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-nsw_pt: ground switch of a transducer terminal (NSW_SP: PT_N to 0, NSW_SN: PT_P to 0).
+T {nsw_pt: ground switch of a transducer terminal (NSW_SP: PT_N to 0, NSW_SN: PT_P to 0).
 It carries only the transducer current (13 uA) and, in an over-voltage crowbar, C_P's
 discharge; during energize and flip the loop current bypasses it.
 Ports: D  transducer terminal

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pncmp: converted from the hand-written netlist cells/pncmp.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-pncmp: polarity comparator PN = (PT_P > PT_N) with inputs up to 3.3 V on a 1.2 V supply
+T {pncmp: polarity comparator PN = (PT_P > PT_N) with inputs up to 3.3 V on a 1.2 V supply
 (architecture, sections 4 and 5, step 4).
 Winner-take-all from the inputs themselves: two HV NMOS followers share a tail node that
 the bias block sinks (10 nA at IB, its compliance 0.2 to 3.6 V); the follower on the

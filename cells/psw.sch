@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {psw: converted from the hand-written netlist cells/psw.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-psw: output switch from an inductor node to the storage node, bulk-regulated PMOS.
+T {psw: output switch from an inductor node to the storage node, bulk-regulated PMOS.
 The well NW follows max(LX, VS), so neither diffusion forward-biases when LX rises above
 VS in the break-before-make gap or falls below it after the transfer.
 Ports: LX  inductor node (drain)

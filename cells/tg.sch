@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tg: converted from the hand-written netlist cells/tg.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-tg: flip/energize switch between a transducer terminal and an inductor node.
+T {tg: flip/energize switch between a transducer terminal and an inductor node.
 Series rppd sets most of the flip loop resistance on purpose (architecture, section 1):
 its +170 ppm/K and +-10 % are known, the switch's share is kept small.
 Ports: PT  transducer terminal (0 to 3.3 V)

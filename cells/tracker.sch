@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tracker: converted from the hand-written netlist cells/tracker.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-tracker: voltage tracker on a hold capacitor, shared by the peak detector and the V_m
+T {tracker: voltage tracker on a hold capacitor, shared by the peak detector and the V_m
 track-and-hold (architecture, sections 4 and 5).
 Amplifier: symmetrical OTA, HV PMOS input pair; its output current charges C_T through a
 PMOS diode (tracking upward only), or straight through the reset switch (both ways).

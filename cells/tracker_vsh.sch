@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tracker_vsh: converted from the hand-written netlist cells/tracker_vsh.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-tracker_vsh: level shift of V_H for the peak detector (architecture, section 4, PKDET).
+T {tracker_vsh: level shift of V_H for the peak detector (architecture, section 4, PKDET).
 V_H reaches V_DDA, above the tracker's input range (VSUP - 0.75 V): an HV NMOS source
 follower moves it down by one V_GS with body effect (~1.0 V at 2 V source, 1.3 nA).
 Its gain (~0.8, body effect) scales the trip referred to V_H by 1/0.8.

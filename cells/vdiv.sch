@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vdiv: converted from the hand-written netlist cells/vdiv.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-vdiv: V_DIV = V_H / 8 for the V_m track-and-hold and the over-voltage guard
+T {vdiv: V_DIV = V_H / 8 for the V_m track-and-hold and the over-voltage guard
 (architecture, section 4; design review, DR-4).
 rhigh string of 8 equal units (7 over 1, so the ratio rests on matching, not on the
 sheet value): 5 Mohm each, 40 Mohm in all: 68 nA at 2.7 V (tt), 90 nA at 2.7 V with the

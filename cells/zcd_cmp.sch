@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {zcd_cmp: converted from the hand-written netlist cells/zcd_cmp.spice by tools/spice2sch.py; this schematic is the source from now on.
-
-zcd_cmp: one side of the gated zero-crossing detector (architecture, section 4, zcd).
+T {zcd_cmp: one side of the gated zero-crossing detector (architecture, section 4, zcd).
 LX reaches the comparator through an HV NMOS pass gated by ZEN (VDD level): LX swings
 -0.8 to 3.6 V, the pass hands on at most VDD - V_T; a matched dummy pass feeds the
 reference input from ground. Two-stage comparator, LV devices, 1 uA + 1 uA only while

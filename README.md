@@ -92,10 +92,7 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
 
 `make` alone netlists the leaf cells (xschem) and builds the sequencer's netlist (Yosys, then
 tools/netlist2spice.py, a generator: build/seq/seq.spice is its output and is not committed).
-The schematics were converted once from the first hand-written netlists by tools/spice2sch.py
-(each sheet's header says so) and are the source since; the converted netlists were compared
-device by device with the hand-written ones, and benches tg, ls, pkdet and htgen gave the same
-figures on both at tt. tests/test_seq_cases.py runs the sequencer's
+The schematics in cells/ are the source of every leaf. tests/test_seq_cases.py runs the sequencer's
 directed cases in Icarus (tb/seq_cases.sv); `make seq-slice` runs the sequencer alone on
 transistors (about an hour of CPU). CI runs `.ci/run`, which installs what the tests use and then
 runs `make check`.
