@@ -1,10 +1,14 @@
+# ------------------------------------------------------------------------------------------
+# measure.py  figures of the whole-circuit run
+# ------------------------------------------------------------------------------------------
 """Measurements of the whole-circuit run: duty cycle, flips, transfers, power.
 
 Reads the table that the bench `system` writes (ngspice wrdata with one time column and a
-header of vector names) and prints each figure as `name = value`, one line per item where a
-figure has several (each half period, each flip, each transfer).
+header of vector names), the host clock's value changes (a VCD file of the gated clock) and the
+sequencer's own energy per clock edge and leakage (from its transistor runs at the same corner),
+and prints each figure as `name = value`, one line per item where a figure has several.
 
-Definitions (architecture, sections 5 to 7):
+Definitions:
 - Cycles are counted from the release of RST_N, which the bench places at a rising zero
   crossing of the transducer current; cycles four to six run from its 3rd to its 6th rising
   zero crossing after the release.
@@ -16,38 +20,51 @@ Definitions (architecture, sections 5 to 7):
   of its period (negative when early).
 - transfer_eff_pct: energy into C_S over energy out of the transducer port (C_P and source),
   from A closing to B opening plus a settling margin, for each transfer in cycles four to six.
-- flips_per_half: flips that start within each half period of the transducer current (between
-  successive zero crossings) in cycles four to six.
+- flips_per_half: flips in each half period of the transducer's open-circuit voltage (a quarter
+  period either side of each zero of its current) from the release to the end of cycle six,
+  start-up included.
 - first_dcdc_half: the half period of the transducer current, counted from 1 at the release,
   in which DCDC_EN first rises.
+- lx_ring_v: the largest peak-to-peak swing of LX_P, LX_N or LX_P - LX_N from RING_DELAY_S
+  after A, BP or BN opens until one of them closes again, after the release.
+- vs_drawn_nj: energy drawn from C_S outside the B phases (each with its settling margin),
+  cycles four to six.
+- pt_reset_max_v: the highest PT_P or PT_N while RST_N is low, power-up included.
+- ctrl_power_uw: mean power from VDD and from the bias pin's source (its current at VDD) over
+  cycles four to six, plus the sequencer's own: its energy per host clock edge times the edges
+  in that span, and its leakage at VDD. ctrl_analog_uw, ctrl_seq_uw and clock_edges show the
+  parts.
 - net_power_uw: mean power into C_S less ctrl_power_uw, over cycles four to six.
-- ctrl_power_uw: mean power from VDD, from the bias pin's source (its current at VDD) and from
-  the host clock into CLK, over cycles four to six.
 - vdda_margin_v: least V_DDA - max(PT_P, PT_N, VS) after the release.
 - max_node_v, min_node_v: extremes of PT_P, PT_N, LX_P, LX_N, VS, V_DDA, V_H after the release.
 """
 
 import argparse
-import math
+import re
 import sys
 
 import numpy as np
 
 FLIP_MIN_S = 3e-6          # energize is (EW + 1) T_CLK <= 2 us; a flip is >= 4 us
-SETTLE_S = 200e-9          # after B opens, for the LX ringing and the last charge into C_S
+SETTLE_S = 200e-9          # after B opens, for the last charge into C_S
+RING_DELAY_S = 1e-6        # a switch's own edge is over by then
 
 COLUMNS = {
     "time": "time", "pt_p": "v(pt_p)", "pt_n": "v(pt_n)", "lx_p": "v(lx_p)", "lx_n": "v(lx_n)",
     "vs": "v(vs)", "dcdc_en": "v(dcdc_en)", "rst_n": "v(rst_n)", "vdda": "v(xdut.vdda)",
     "vh": "v(xdut.vh)", "a": "v(xdut.a)", "bp": "v(xdut.bp)", "bn": "v(xdut.bn)",
     "i_pt": "i(vm_pt)", "i_cp": "i(vm_cp)", "i_vs": "i(vm_vs)", "i_vdd": "i(vm_vdd)",
-    "i_ib": "i(vm_ib)", "i_clk": "i(vm_clk)", "hclk": "v(hclk)", "vdd": "v(vdd)",
+    "i_ib": "i(vm_ib)", "vdd": "v(vdd)",
 }
 
 
 class MeasureError(Exception):
     """The input can't give the figure: missing, garbled, or the run did not do the job."""
 
+
+# ------------------------------------------------------------------------------------------
+# inputs
+# ------------------------------------------------------------------------------------------
 
 def read_table(path):
     """The columns of a wrdata table as {short name: array}; every expected column must be there."""
@@ -71,6 +88,45 @@ def read_table(path):
         raise MeasureError(f"{path}: time does not rise")
     return table
 
+
+UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_edges(path, signal):
+    """Times of every change of a one-bit signal between 0 and 1 in a VCD file."""
+    try:
+        text = open(path, encoding="ascii").read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    scale = re.search(r"\$timescale\s+(\d+)\s*([munpf]?s)\s+\$end", text)
+    if not scale:
+        raise MeasureError(f"{path}: no timescale")
+    tick = int(scale[1]) * UNITS[scale[2]]
+    codes = [match[1] for match in re.finditer(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s.*?\$end", text)
+             if match[2] == signal]
+    if len(codes) != 1:
+        raise MeasureError(f"{path}: {len(codes)} one-bit variables named {signal}")
+    if "$enddefinitions" not in text:
+        raise MeasureError(f"{path}: no $enddefinitions")
+    body = text[text.find("$enddefinitions"):]
+    now, level, edges = 0.0, None, []          # ngspice writes $dumpvars before the first time
+    for token in body.split()[2:]:
+        if token.startswith("#"):
+            try:
+                now = int(token[1:]) * tick
+            except ValueError:
+                raise MeasureError(f"{path}: bad time {token}") from None
+        elif token[1:] == codes[0] and token[0] in "01xzXZ":
+            value = token[0] if token[0] in "01" else None
+            if value is not None and level is not None and value != level:
+                edges.append(now)
+            level = value
+    return np.array(edges)
+
+
+# ------------------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------------------
 
 def crossings(t, x, level, direction):
     """Times where x crosses level, by linear interpolation; direction +1 rising, -1 falling, 0 both."""
@@ -119,8 +175,31 @@ def high_time(t, x, level, start, end):
     return sum(max(0.0, min(e, end) - max(s, start)) for s, e in intervals(t, x, level))
 
 
-def measure(table):
+def merged(spans):
+    """Overlapping (start, end) spans joined, in order."""
+    out = []
+    for s, e in sorted(spans):
+        if out and s <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], e))
+        else:
+            out.append((s, e))
+    return out
+
+
+def peak_to_peak(t, x, start, end):
+    inside = (t >= start) & (t <= end)
+    values = np.concatenate(([at(t, x, start)], x[inside], [at(t, x, end)]))
+    return float(np.max(values) - np.min(values))
+
+
+# ------------------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------------------
+
+def measure(table, clock_edges, seq_energy_j, seq_leak_a):
     """All figures as {name: value or [values]}."""
+    if seq_energy_j < 0 or seq_leak_a < 0:
+        raise MeasureError("the sequencer's energy per edge and leakage can't be negative")
     t = table["time"]
     vdd = float(np.median(table["vdd"]))
     logic = 0.5 * vdd
@@ -182,9 +261,9 @@ def measure(table):
             raise MeasureError(f"the transfer at {s:.6g} s takes no energy from the transducer")
         figures["transfer_eff_pct"].append(100 * integral(t, cs_power, s, end) / out_of_port)
 
-    # flips in each half period of the transducer current, cycles four to six
-    halves = zeros[(zeros >= start - 1e-9) & (zeros <= stop + 1e-9)]
-    figures["flips_per_half"] = [sum(1 for s, _ in flips if h0 <= s < h1) for h0, h1 in zip(halves, halves[1:])]
+    # flips in each half period of the open-circuit voltage, from the release
+    centres = zeros[(zeros > release + period / 4) & (zeros <= stop + 1e-9)]
+    figures["flips_per_half"] = [sum(1 for s, _ in flips if c - period / 4 <= s < c + period / 4) for c in centres]
 
     # the half period (from 1 at the release) in which DCDC_EN first rises
     en_rises = crossings(t, table["dcdc_en"], logic, +1)
@@ -192,6 +271,22 @@ def measure(table):
     if len(en_rises) == 0:
         raise MeasureError("DCDC_EN never rises")
     figures["first_dcdc_half"] = int(np.searchsorted(zeros, en_rises[0]))
+
+    # LX after each switch opens: no ring
+    switches = merged(a_pulses + b_pulses)
+    ring = [0.0]
+    for (_, opened), (closed, _) in zip(switches, switches[1:] + [(t[-1], t[-1])]):
+        begin = opened + RING_DELAY_S
+        if opened >= release and closed > begin:
+            ring += [peak_to_peak(t, x, begin, closed) for x in (table["lx_p"], table["lx_n"], table["lx_p"] - table["lx_n"])]
+    figures["lx_ring_v"] = max(ring)
+
+    # energy drawn from C_S outside the B phases, cycles four to six
+    b_spans = merged([(max(s, start), min(e + SETTLE_S, stop)) for s, e in b_pulses if e + SETTLE_S > start and s < stop])
+    inside_b = sum(integral(t, cs_power, s, e) for s, e in b_spans)
+    figures["vs_drawn_nj"] = -1e9 * (integral(t, cs_power, start, stop) - inside_b)
+
+    figures["pt_reset_max_v"] = float(np.max(np.maximum(table["pt_p"], table["pt_n"])[t < release]))
 
     after_release = t >= release
     figures["peak_vpt_v"] = float(np.max(np.abs(vpt[after_release & (t <= stop)])))
@@ -201,9 +296,15 @@ def measure(table):
     highest = np.max(np.vstack([table["pt_p"], table["pt_n"], table["vs"]]), axis=0)
     figures["vdda_margin_v"] = float(np.min((table["vdda"] - highest)[after_release]))
 
+    # control power: analog part and boundary cells from the run, the sequencer's core from its
+    # transistor runs
     span = stop - start
-    ctrl = table["vdd"] * (table["i_vdd"] + table["i_ib"]) + table["hclk"] * table["i_clk"]
-    figures["ctrl_power_uw"] = 1e6 * integral(t, ctrl, start, stop) / span
+    edges = int(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
+    analog = table["vdd"] * (table["i_vdd"] + table["i_ib"])
+    figures["clock_edges"] = edges
+    figures["ctrl_analog_uw"] = 1e6 * integral(t, analog, start, stop) / span
+    figures["ctrl_seq_uw"] = 1e6 * (seq_energy_j * edges / span + seq_leak_a * vdd)
+    figures["ctrl_power_uw"] = figures["ctrl_analog_uw"] + figures["ctrl_seq_uw"]
     figures["net_power_uw"] = 1e6 * integral(t, cs_power, start, stop) / span - figures["ctrl_power_uw"]
     return figures
 
@@ -218,18 +319,15 @@ def lines(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("table", nargs="?", help="the bench's system.dat (default: $SIGNOFF_DIR/system.dat)")
+    parser.add_argument("table", help="the bench's wrdata table")
+    parser.add_argument("clock", help="VCD file holding the gated host clock")
+    parser.add_argument("--clock-signal", default="clk", help="the clock's name in the VCD file")
+    parser.add_argument("--seq-energy-fj", type=float, required=True, help="sequencer energy per clock edge")
+    parser.add_argument("--seq-leak-na", type=float, required=True, help="sequencer leakage from VDD")
     args = parser.parse_args(argv)
-    path = args.table
-    if path is None:
-        import os
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("measure: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "system.dat")
     try:
-        figures = measure(read_table(path))
+        edges = read_edges(args.clock, args.clock_signal)
+        figures = measure(read_table(args.table), edges, args.seq_energy_fj * 1e-15, args.seq_leak_na * 1e-9)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# system.py  whole-circuit bench with the sequencer's own energy
+# ------------------------------------------------------------------------------------------
+"""Runs the whole-circuit deck (benches/system.sp) and the sequencer's energy deck
+(benches/seq_energy.sp) at the corner that signoff sets, then the measurements.
+
+signoff runs this as a command bench: $SIGNOFF_HEADER holds the corner's models and options,
+$SIGNOFF_NETLIST the leaf cells, $SIGNOFF_DIR is the run folder. Each deck gets the header, the
+cells, the kit's standard cells and its own sequencer view in front of its body. Exits non-zero
+when a run fails or a figure can't be made.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FAILURES = ("timestep too small", "error", "aborted", "singular matrix", "no convergence")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"system: {name} is not set")
+    return value
+
+
+def write_deck(folder, name, body, includes):
+    """The body's title line, then the includes, then the rest of the body."""
+    lines = (ROOT / "benches" / body).read_text().splitlines()
+    text = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+def start(deck):
+    log = open(deck.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(process, log, deck):
+    """Waits for one run; its CPU seconds, or an exit with the reason when it failed."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log.close()
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    found = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
+    if process.returncode != 0 or found:
+        print(text[-4000:], file=sys.stderr)
+        raise SystemExit(f"system: {deck.name} failed (exit {process.returncode}): {'; '.join(found[:3])}")
+    return usage.ru_utime + usage.ru_stime, text
+
+
+def printed(text, name):
+    """The one value that a run printed as `name = value`."""
+    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if len(values) != 1:
+        raise SystemExit(f"system: {len(values)} values of {name} printed")
+    return float(values[0])
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    kit = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    common = [header, netlist, kit]
+
+    energy = write_deck(folder, "seq_energy", "seq_energy.sp", common + [ROOT / "build/seq/seq.spice"])
+    system = write_deck(folder, "system", "system.sp",
+                        common + [ROOT / "spice/himmel_flip.spice", ROOT / "build/seq/seq_xspice.spice"])
+
+    # the energy runs go alongside the long run, on a core of their own
+    runs = [(start(energy), energy), (start(system), system)]
+    cpu, texts = {}, {}
+    for (process, log), deck in runs:
+        cpu[deck.stem], texts[deck.stem] = finish(process, log, deck)
+
+    energy_fj = printed(texts["seq_energy"], "seq_energy_per_edge_fj")
+    leak_na = printed(texts["seq_energy"], "seq_leak_na")
+    measured = subprocess.run(
+        [sys.executable, "-m", "himmel_flip.measure", str(folder / "system.dat"), str(folder / "clock.vcd"),
+         "--seq-energy-fj", repr(energy_fj), "--seq-leak-na", repr(leak_na)],
+        cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(measured.stderr)
+    if measured.returncode != 0:
+        raise SystemExit("system: the measurements failed")
+    print(measured.stdout, end="")
+    print(f"seq_energy_per_edge_fj = {energy_fj:.6g}")
+    print(f"seq_leak_na = {leak_na:.6g}")
+    print(f"cpu_system_s = {cpu['system']:.1f}")
+    print(f"cpu_seq_energy_s = {cpu['seq_energy']:.1f}")
+
+
+if __name__ == "__main__":
+    main()
