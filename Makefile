@@ -1,8 +1,9 @@
 # himmel-flip: build, main job and tests. Run from the project's root.
-#   make            the leaf cells' netlists (xschem) and the sequencer's (Yosys on the kit's cells)
-#   make system     the whole-circuit bench at tt, printing its figures (the main job)
-#   make check      the tests: pytest, then signoff run on each configuration in signoff/
-#   make seq-slice  the sequencer alone on transistors, a 100 us clocked slice at tt
+#   make                  the leaf cells' netlists (xschem) and the sequencer's (Yosys on the kit's cells)
+#   make system           the whole-circuit bench at tt, printing its figures (the main job)
+#   make check            the tests: pytest, then signoff run on each configuration in signoff/
+#   make seq-slice        the sequencer alone on transistors, a 100 us clocked slice at tt
+#   make seq-equivalence  the sequencer's XSPICE view against its RTL
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
@@ -12,7 +13,7 @@ LIB      := build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells seq system seq-slice check test signoff clean
+.PHONY: all cells seq seq-equivalence system seq-slice check test signoff clean
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 
@@ -24,7 +25,7 @@ cells: $(CELLS:%=build/cells/%.spice)
 $(CELLS:%=build/cells/%.spice): $(wildcard cells/*.sch cells/*.sym) tools/netlist_cells.sh
 	sh tools/netlist_cells.sh build/cells
 
-seq: build/seq/seq.spice
+seq: build/seq/seq.spice build/seq/seq_xspice.spice
 
 $(LIB): $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(dir $@)
@@ -36,6 +37,14 @@ build/seq/seq.json: rtl/seq.sv flow/synth.ys $(LIB)
 
 build/seq/seq.spice: build/seq/seq.json tools/netlist2spice.py
 	python3 tools/netlist2spice.py $< rtl/seq.sv $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# the same netlist as XSPICE gates behind its port cells, for the whole-circuit run
+build/seq/seq_xspice.spice: build/seq/seq.json tools/netlist2xspice.py tools/netlist2spice.py rtl/sg13g2_xspice.spice
+	python3 tools/netlist2xspice.py $< rtl/seq.sv $(KIT)/spice/sg13g2_stdcell.spice rtl/sg13g2_xspice.spice $@ clk clk_req
+
+# the XSPICE view against the RTL on tests/cases/seq_equivalence.txt, and each cell's event view
+seq-equivalence: seq
+	python3 -m pytest -q -s tests/test_seq_xspice.py tests/test_sg13g2_xspice.py
 
 system: cells seq
 	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt

@@ -1,10 +1,8 @@
-// Directed cases of the sequencer from the design review (second reading of the plan):
-//   case 1: a half period with DCDC_EN but no transfer ends in RESET (both PT terminals
-//           grounded, HTGEN cleared), then the start-up runs again;
-//   case 3: LX already above 0 when the B phase arms (the current ended before the
-//           synchroniser saw it): B ends on the arming clock, not at the 16-clock timeout;
-//   the ordinary transfer: armed B ends on the comparator's rising edge, with no clock.
-// Prints "CHECK <name> ok|FAIL <detail>" for each check and "N passed, N failed" at the end.
+// =============================================================================
+// seq_cases.sv   directed cases of the phase sequencer
+// =============================================================================
+// Each check prints "CHECK name ok" or "CHECK name FAIL detail"; the last line
+// is "N passed, N failed".
 `timescale 1ns/1ps
 module seq_cases;
   logic clk = 0, rst_n = 0, peak = 0, xfer = 0, pn = 1, zcp = 0, zcn = 0, half = 0;
@@ -12,17 +10,44 @@ module seq_cases;
   wire clk_req, sp, sn, a, bp, bn, zenp, zenn, trk, syn, ch1, ch2, ref2, clr, dcdc_en;
   seq dut (.*);
   int passed = 0, failed = 0;
-  // 0: LX below 0 from 20 ns after B closes until zc_len later; 1: LX never below 0
-  int zc_mode = 0; int zc_len = 1000;
 
-  always #125 if (clk_req || clk) clk = !clk;   // the host clock runs only on request
+  // ---------------------------------------------------------------------------
+  // Host and analog blocks
+  // ---------------------------------------------------------------------------
+
+  always #125 if (clk_req || clk) clk = !clk;
+
+  // PKDET: held low while locked, high after the release until armed
+  always @(posedge trk) peak = 0;
+  always @(negedge trk) #50 peak = 1;
+  task automatic arm();   peak = 0; endtask
+  task automatic crest(); peak = 1; endtask
+
+  // ZCD: LX below 0 from 20 ns after B closes until zc_len later (zc_mode 0),
+  // or never below 0 (zc_mode 1)
+  int zc_mode = 0; int zc_len = 1000;
   always @(posedge zenp) if (zc_mode == 0) begin zcp = 1; #20 zcp = 0; #(zc_len) zcp = 1; end
                          else zcp = 1;
   always @(negedge zenp) zcp = 0;
   always @(posedge zenn) if (zc_mode == 0) begin zcn = 1; #20 zcn = 0; #(zc_len) zcn = 1; end
                          else zcn = 1;
   always @(negedge zenn) zcn = 0;
-  always @(posedge syn) begin half = 0; pn = !pn; end
+
+  // PNCMP decides 1.5 us after a flip's A opens
+  realtime a_rise, a_fall;
+  always @(posedge a) a_rise = $realtime;
+  always @(negedge a) begin
+    a_fall = $realtime;
+    if (a_fall - a_rise > 3000) fork #1500 pn = !pn; join_none
+  end
+
+  always @(posedge syn) half = 0;
+
+  // event counters
+  int b_count = 0, req_count = 0, flip_count = 0;
+  always @(posedge bp or posedge bn) b_count++;
+  always @(posedge clk_req) req_count++;
+  always @(posedge syn) flip_count++;
 
   task automatic check(string name, bit ok, string detail);
     if (ok) begin passed++; $display("CHECK %s ok", name); end
@@ -30,18 +55,48 @@ module seq_cases;
   endtask
 
   task automatic flip_at_peak();
-    #100000 peak = 1; wait (trk); peak = 0;
+    #50000 arm();
+    #50000 crest();
     wait (syn); wait (!trk);
   endtask
 
-  realtime t0, t1;
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  int b0, r0, f0;
+  realtime t0, t1, t_ground;
   initial begin
     #3000 rst_n = 1;
     wait (!trk);
     check("reset_grounds_then_releases", sp && !sn && !clr, $sformatf("sp=%b sn=%b clr=%b", sp, sn, clr));
-    flip_at_peak();                                   // flip 1
-    flip_at_peak();                                   // flip 2
+
+    // unarmed PEAK: high from the release, no falling edge
+    #1000 r0 = req_count; f0 = flip_count;
+    #200000;
+    check("unarmed_peak_no_flip", flip_count == f0 && !a && !trk, $sformatf("flips=%0d a=%b trk=%b", flip_count - f0, a, trk));
+    check("unarmed_peak_no_clock", req_count == r0 && !clk_req, $sformatf("requests=%0d", req_count - r0));
+
+    // flip 1: arm, then the crest
+    b0 = b_count;
+    arm(); #50000 crest();
+    wait (a); wait (!a); #1;
+    check("armed_peak_flips", a_fall - a_rise > 6990 && a_fall - a_rise < 7010, $sformatf("A closed %0.1f ns", a_fall - a_rise));
+    wait (syn);
+    xfer = 1;
+    wait (!syn); #10;
+    check("no_b_after_flip", b_count == b0 && !bp && !bn, $sformatf("B phases %0d", b_count - b0));
+    check("pn_read_after_settle", !pn && sn && !sp, $sformatf("pn=%b sp=%b sn=%b", pn, sp, sn));
+
+    // flip 2: XFER high through the blanking keeps the clock running after
+    // the release; arming then must still wait for the crest
+    wait (!trk); #2000;
+    arm(); #5000;
+    check("arming_under_clock_waits_for_crest", clk_req && !a && !trk, $sformatf("clk_req=%b a=%b trk=%b", clk_req, a, trk));
+    xfer = 0; #50000 crest();
+    wait (syn); wait (!trk);
     check("first_dcdc_in_half_3", ch2 && !ref2, $sformatf("ch1=%b ch2=%b ref2=%b", ch1, ch2, ref2));
+
     // ordinary transfer: B ends on the comparator's edge, 1.02 us after it closed
     #100000 half = 1; #100;
     check("dcdc_en_follows_half", dcdc_en, "dcdc_en low with half high in half period 3");
@@ -49,24 +104,45 @@ module seq_cases;
     wait (bn || bp); t0 = $realtime; wait (!bn && !bp); t1 = $realtime;
     check("b_ends_on_zero_current", t1 - t0 > 1000 && t1 - t0 < 1100, $sformatf("B lasted %0.1f ns", t1 - t0));
     wait (!trk);
-    // case 3: the current has ended before arming: B ends on the arming clock (3rd edge)
+
+    // current ended before arming: B ends on the arming clock
     zc_mode = 1;
     xfer = 1; wait (a); xfer = 0;
     wait (bn || bp); t0 = $realtime; wait (!bn && !bp); t1 = $realtime;
     check("missed_arming_ends_b_early", t1 - t0 < 1000, $sformatf("B lasted %0.1f ns (timeout is 4000)", t1 - t0));
     zc_mode = 0;
     wait (!trk);
-    flip_at_peak();                                   // flip 3, after transfers
+
+    flip_at_peak();
     check("flip_after_transfer", !clr && (sp != sn), $sformatf("sp=%b sn=%b clr=%b", sp, sn, clr));
-    // case 1: a half period with DCDC_EN and no transfer: PEAK leads to RESET, not a flip
+
+    // DCDC_EN with no transfer: the armed PEAK resets instead of flipping
     #100000 half = 1;
-    #100000 peak = 1; wait (trk); peak = 0;
-    #1000;
+    #50000 arm(); #50000 crest();
+    wait (trk); #1000;
     check("no_transfer_half_resets", clr && sp && sn && !a, $sformatf("clr=%b sp=%b sn=%b a=%b", clr, sp, sn, a));
     wait (!trk);
     check("restart_clears_count", !ch1 && !ch2 && ref2 && !dcdc_en, $sformatf("ch1=%b ch2=%b ref2=%b en=%b", ch1, ch2, ref2, dcdc_en));
+
+    // reset 3.5 us into a flip: the count runs out, A opens, then PT is grounded
+    #50000 arm(); #50000 crest();
+    wait (a); #3500 rst_n = 0;
+    wait (!a); #1;
+    check("reset_mid_flip_finishes_count", a_fall - a_rise > 6990 && a_fall - a_rise < 7010, $sformatf("A closed %0.1f ns", a_fall - a_rise));
+    wait (clr); t_ground = $realtime; #1;
+    check("reset_mid_flip_grounds_after_a", sp && sn && t_ground - a_fall > 200 && t_ground - a_fall < 600,
+          $sformatf("PT grounded %0.1f ns after A opened", t_ground - a_fall));
+    #2000 rst_n = 1;
+    wait (!trk);
+
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
-  initial begin #20ms $display("CHECK timeout FAIL the bench did not finish"); $display("%0d passed, %0d failed", passed, failed + 1); $finish; end
+
+  initial begin
+    #20ms;
+    $display("CHECK timeout FAIL the bench did not finish");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
 endmodule

@@ -1,10 +1,13 @@
-"""The sequencer's directed cases from the design review, in Icarus (tb/seq_cases.sv)."""
+# =============================================================================
+# test_seq_cases.py   directed cases of the sequencer in Icarus
+# =============================================================================
 
 import pathlib
 import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CHECKS = 16
 
 
 def run_cases(tmp_path):
@@ -19,6 +22,6 @@ def test_directed_cases(tmp_path):
     checks = re.findall(r"(?m)^CHECK (\S+) (ok|FAIL)(.*)$", out)
     summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", out)
     assert summary, out
-    assert len(checks) == 8, out
+    assert len(checks) == CHECKS, out
     failures = [f"{name}:{detail}" for name, verdict, detail in checks if verdict != "ok"]
     assert not failures and summary[2] == "0", failures
