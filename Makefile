@@ -13,7 +13,7 @@ LIB      := build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells seq seq-equivalence system seq-slice check test signoff clean
+.PHONY: all cells seq seq-equivalence seq-energy system seq-slice check test signoff clean
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 
@@ -25,7 +25,7 @@ cells: $(CELLS:%=build/cells/%.spice)
 $(CELLS:%=build/cells/%.spice): $(wildcard cells/*.sch cells/*.sym) tools/netlist_cells.sh
 	sh tools/netlist_cells.sh build/cells
 
-seq: build/seq/seq.spice build/seq/seq_xspice.spice
+seq: build/seq/seq.spice build/seq/seq_xspice.spice build/bench/seq_energy_clock.inc
 
 $(LIB): $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(dir $@)
@@ -48,6 +48,14 @@ seq-equivalence: seq
 
 system: cells seq
 	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt
+
+# the sequencer's energy per clock edge and its leakage, on transistors (bench seq_energy)
+build/bench/seq_energy_clock.inc: tools/clock_pwl.py
+	mkdir -p build/bench
+	python3 tools/clock_pwl.py vclk osc 250 0.2 4750 250 > $@
+
+seq-energy: seq
+	signoff sim signoff/himmel_flip.toml seq_energy --corner tt --out build/seq-energy-tt
 
 # the sequencer alone on transistors, 100 us clocked from reset (about an hour of CPU a corner)
 build/bench/clock_200ps.inc: tools/clock_pwl.py

@@ -1,4 +1,4 @@
-seq_slice: the sequencer alone, a 100 us clocked slice from reset, one flip (PEAK, ZCP), then the clock stopped (leakage)
+seq_slice: the sequencer alone, a 100 us clocked slice from reset, one flip, then the clock stopped (leakage)
 * Clock: a 4 MHz oscillator with 200 ps edges (written out corner by corner by tools/clock_pwl.py,
 * `make seq-slice`, so that each edge is a breakpoint of the time step), gated by the bench's enable
 * in a kit and2 cell,
@@ -11,14 +11,13 @@ vddb vddb 0 {vdd}
 .include ../build/bench/clock_200ps.inc
 ven en 0 pwl(0 {vdd} 80u {vdd} 80.0002u 0)
 xclk clk osc en vddb 0 sg13g2_and2_1
-* reset released at 2 us; PEAK pulse at 30 us for 1 us; ZCP rises at 39.5 us, falls at 40.5 us
+* reset released at 2 us; PEAK as the peak detector gives it after the release at ~22 us:
+* high (unarmed) at 23 us, low at 26 us (armed), high at 30 us (the crest), low at 31 us
 vrst rsts 0 pwl(0 0 2u 0 2.0002u {vdd})
 rrst rsts rst_n 1k
-vpk pks 0 pwl(0 0 30u 0 30.0002u {vdd} 31u {vdd} 31.0002u 0)
+vpk pks 0 pwl(0 0 23u 0 23.0002u {vdd} 26u {vdd} 26.0002u 0 30u 0 30.0002u {vdd} 31u {vdd} 31.0002u 0)
 rpk pks peak 1k
-vzc zcs 0 pwl(0 0 39.5u 0 39.5002u {vdd} 40.5u {vdd} 40.5002u 0)
-rzc zcs zcp 1k
-* static pins through 10 kohm: EW = 3, FW = 12, XFER, PN, ZCN, HALF low
+* static pins through 10 kohm: EW = 3, FW = 12, XFER, PN, ZCP, ZCN, HALF low
 rew0 ew_0 vddb 10k
 rew1 ew_1 vddb 10k
 rew2 ew_2 0 10k
@@ -28,6 +27,7 @@ rfw2 fw_2 vddb 10k
 rfw3 fw_3 vddb 10k
 rxf xfer 0 10k
 rpn pn 0 10k
+rzp zcp 0 10k
 rzn zcn 0 10k
 rhf half 0 10k
 xseq clk rst_n ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
@@ -57,8 +57,7 @@ let half = v(vdd)[0]/2
 meas tran clr_fall when v(clr)=half fall=1
 meas tran a_rise when v(a)=half rise=1
 meas tran a_fall when v(a)=half fall=1
-meas tran bp_rise when v(bp)=half rise=1
-meas tran bp_fall when v(bp)=half fall=1
+meas tran bp_max max v(bp) from=0 to=100u
 meas tran syn_rise when v(syn)=half rise=1
 meas tran syn_fall when v(syn)=half fall=1
 meas tran ch1_rise when v(ch1)=half rise=1
@@ -71,10 +70,10 @@ meas tran i_clocked avg i(vdd) from=60u to=80u
 meas tran i_leak avg i(vdd) from=85u to=100u
 let a_ns = (a_fall - a_rise)*1e9
 let syn_ns = (syn_fall - syn_rise)*1e9
-let bp_after_zcp_ns = (bp_fall - 39.5001e-6)*1e9
+let a_to_syn_ns = (syn_rise - a_fall)*1e9
 let i_clocked_na = -i_clocked*1e9
 let i_leak_na = -i_leak*1e9
 let i_active_na = -i_active*1e9
-print a_ns syn_ns bp_after_zcp_ns i_active_na i_clocked_na i_leak_na
+print a_ns syn_ns a_to_syn_ns bp_max i_active_na i_clocked_na i_leak_na
 .endc
 .end

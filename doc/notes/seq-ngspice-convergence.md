@@ -35,3 +35,9 @@ untried.
 not finished; ff_cold and ff_hot stopped with 'timestep too small' at node pt_n within 1 us
 (while reset grounds both transducer terminals and the clock runs); ss_cold and the V_OC = 0.4 V
 run at ss_hot lost their operating point ('Transient op failed').
+
+**Since:** the whole-circuit run takes the sequencer as XSPICE gates (build/seq/seq_xspice.spice),
+with only its port buffers on transistors, so both open points are left to the transistor
+benches, whose clock and inputs are PWL with their corners written. Bench seq_energy runs the
+transistor view at all five corners with trtol=50 and reltol=1e-4; with trtol=100 it stopped
+at ss_cold 0.9 ns after a clock edge, as the slow edge did.
