@@ -1,9 +1,6 @@
 # =============================================================================
 # test_seq_xspice.py   XSPICE view of the sequencer against its RTL
 # =============================================================================
-# One input sequence (tests/cases/seq_equivalence.txt) runs in Icarus on
-# rtl/seq.sv and in ngspice on build/seq/seq_xspice.spice with the kit's
-# models at tt; the outputs must agree at every sample.
 
 import os
 import pathlib

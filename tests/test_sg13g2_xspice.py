@@ -1,9 +1,6 @@
 # =============================================================================
 # test_sg13g2_xspice.py   event views of the kit cells against Liberty
 # =============================================================================
-# Every combinational view in rtl/sg13g2_xspice.spice runs through all its
-# input codes in ngspice; each output must equal the function that the kit's
-# typical Liberty gives the cell.
 
 import os
 import pathlib
