@@ -7,7 +7,7 @@
 
 signoff runs this as a command bench: $SIGNOFF_HEADER holds the corner's models and options,
 $SIGNOFF_NETLIST the leaf cells, $SIGNOFF_DIR is the run folder. Each deck gets the header, the
-cells, the kit's standard cells and its own sequencer view in front of its body. Exits non-zero
+cells and the kit's standard cells in front of its body. Exits non-zero
 when a run fails or a figure can't be made.
 """
 
@@ -29,9 +29,15 @@ def environment(name):
 
 
 def write_deck(folder, name, body, includes):
-    """The body's title line, then the includes, then the rest of the body."""
+    """The body's title line, then the includes, then the rest of the body with its own
+    includes made absolute (they are relative to benches/)."""
     lines = (ROOT / "benches" / body).read_text().splitlines()
-    text = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
+    text = [lines[0]] + [f".include {path}" for path in includes]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {(ROOT / 'benches' / words[1]).resolve()}"
+        text.append(line)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(text) + "\n")
     return deck
@@ -43,16 +49,16 @@ def start(deck):
 
 
 def finish(process, log, deck):
-    """Waits for one run; its CPU seconds, or an exit with the reason when it failed."""
+    """Waits for one run: (CPU seconds, log text, the reason it failed or None)."""
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log.close()
     text = deck.with_suffix(".log").read_text(errors="replace")
     found = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
+    failure = None
     if process.returncode != 0 or found:
-        print(text[-4000:], file=sys.stderr)
-        raise SystemExit(f"system: {deck.name} failed (exit {process.returncode}): {'; '.join(found[:3])}")
-    return usage.ru_utime + usage.ru_stime, text
+        failure = f"{deck.name} failed (exit {process.returncode}): {'; '.join(found[:3])}"
+    return usage.ru_utime + usage.ru_stime, text, failure
 
 
 def printed(text, name):
@@ -69,15 +75,19 @@ def main():
     kit = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     common = [header, netlist, kit]
 
-    energy = write_deck(folder, "seq_energy", "seq_energy.sp", common + [ROOT / "build/seq/seq.spice"])
-    system = write_deck(folder, "system", "system.sp",
-                        common + [ROOT / "spice/himmel_flip.spice", ROOT / "build/seq/seq_xspice.spice"])
+    energy = write_deck(folder, "seq_energy", "seq_energy.sp", common)
+    system = write_deck(folder, "system", "system.sp", common)
 
     # the energy runs go alongside the long run, on a core of their own
     runs = [(start(energy), energy), (start(system), system)]
-    cpu, texts = {}, {}
+    cpu, texts, failures = {}, {}, []
     for (process, log), deck in runs:
-        cpu[deck.stem], texts[deck.stem] = finish(process, log, deck)
+        cpu[deck.stem], texts[deck.stem], failure = finish(process, log, deck)
+        if failure:
+            print(texts[deck.stem][-4000:], file=sys.stderr)
+            failures.append(failure)
+    if failures:
+        raise SystemExit("system: " + "; ".join(failures))
 
     energy_fj = printed(texts["seq_energy"], "seq_energy_per_edge_fj")
     leak_na = printed(texts["seq_energy"], "seq_leak_na")

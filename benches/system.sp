@@ -2,11 +2,17 @@
 * ------------------------------------------------------------------------------------------
 * system.sp  whole circuit from power-up, six cycles
 * ------------------------------------------------------------------------------------------
-* Run by benches/system.py, which puts the corner's models, the leaf cells, the kit's standard
-* cells, spice/himmel_flip.spice and the sequencer's XSPICE view in front of this body.
-* The transducer is a sine current source beside C_P; its current rises through zero at trel,
-* where RST_N is released. VDD rises from 0 in 10 us with RST_N low and C_S charged to {vs};
-* the run starts from those initial conditions (uic), never from an operating point.
+* Run by benches/system.py, which puts the corner's models, the leaf cells and the kit's
+* standard cells in front of this body.
+* The run starts from rest (uic), never from an operating point. C_S is charged to {vs}, and a
+* bench source in series with it brings the storage pin up in the first 10 us; VDD then rises
+* from 0 in 10 us with RST_N low. The transducer current rises through zero at trel, where
+* RST_N is released.
+
+.include ../spice/himmel_flip.spice
+.include ../rtl/sg13g2_xspice.spice
+.include ../build/seq/seq_xspice.spice
+.include host_clock.inc
 
 .param voc  = 0.7
 .param fpt  = 130
@@ -29,33 +35,32 @@ cl lx_p lx_n 5p
 * ---- storage capacitor, 20 mohm ESR, charged; ammeter at the pin ----
 vm_vs vs cs_e 0
 rcs   cs_e cs_t 20m
-cs    cs_t 0 10u
-.ic v(cs_t)={vs} v(cs_e)={vs} v(vs)={vs}
+cs    cs_t cs_b 10u ic={vs}
+vcs   cs_b 0 pwl(0 {-vs} 10u 0)
+.ic v(cs_b)={-vs}
 
 * ---- control supply: ramp from 0 in 10 us, 1 ohm, 100 nF bench decoupling ----
-vdd    vdd_s 0 pwl(0 0 10u {vdd})
+vdd    vdd_s 0 pwl(0 0 10u 0 20u {vdd})
 rvdd   vdd_s vdd_r 1
 cvdd   vdd_r 0 100n
 vm_vdd vdd_r vdd 0
 
 * ---- bias: 100 nA from the bench's source at VDD, 1 Gohm ----
-ibias vdd_s ib_n pwl(0 0 10u 100n)
+ibias vdd_s ib_n pwl(0 0 10u 0 20u 100n)
 rib   vdd_s ib_n 1g
 vm_ib ib_n ibias 0
 
 * ---- host clock: 4 MHz, run only while CLK_REQ is high ----
-* The request passes a latch that is open only while the oscillator is low, so the gated
-* clock gives whole pulses; its first edge comes within one period of the request.
-vosc  osc_ctl 0 1
-aosc  osc_ctl osc host_osc
-ainv  osc osc_n host_inv
-alat  clk_req osc_n null null req_held null host_latch
-aand  [osc req_held] clk host_and
-.model host_osc   d_osc(cntl_array=[0 2] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=180
-+                       rise_delay=50p fall_delay=50p)
-.model host_inv   d_inverter(rise_delay=50p fall_delay=50p)
-.model host_latch d_dlatch(data_delay=50p enable_delay=50p set_delay=50p reset_delay=50p ic=0)
-.model host_and   d_and(rise_delay=50p fall_delay=50p)
+xclk clk clk_req host_clock
+
+* ---- time points through the supply ramps ----
+* Level shifters and latches all over the chip resolve while the supplies ramp; each such
+* flip must start from a short step, or Newton overshoots on the kit's MOS models and the run
+* stops. Edges of this idle source put a breakpoint every 5 ns (VDD) and 25 ns (VS).
+vbrk_vs  brk_vs  0 pulse(0 1m 0 1n 1n 24n 50n 220)
+vbrk_vdd brk_vdd 0 pulse(0 1m 9u 1n 1n 4n 10n 1400)
+rbrk_vs  brk_vs  0 1meg
+rbrk_vdd brk_vdd 0 1meg
 
 * ---- host: DCDC_EN into a host buffer ----
 vhost hvdd 0 {vdd}

@@ -31,8 +31,8 @@ Definitions:
   cycles four to six.
 - pt_reset_max_v: the highest PT_P or PT_N while RST_N is low, power-up included.
 - ctrl_power_uw: mean power from VDD and from the bias pin's source (its current at VDD) over
-  cycles four to six, plus the sequencer's own: its energy per host clock edge times the edges
-  in that span, and its leakage at VDD. ctrl_analog_uw, ctrl_seq_uw and clock_edges show the
+  cycles four to six, plus the sequencer's own: its energy per rising edge of the host clock
+  times the rising edges in that span, and its leakage at VDD. ctrl_analog_uw, ctrl_seq_uw and clock_edges show the
   parts.
 - net_power_uw: mean power into C_S less ctrl_power_uw, over cycles four to six.
 - vdda_margin_v: least V_DDA - max(PT_P, PT_N, VS) after the release.
@@ -93,7 +93,7 @@ UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 
 def read_edges(path, signal):
-    """Times of every change of a one-bit signal between 0 and 1 in a VCD file."""
+    """Times of the rising edges (0 to 1) of a one-bit signal in a VCD file."""
     try:
         text = open(path, encoding="ascii").read()
     except (OSError, UnicodeDecodeError) as error:
@@ -118,7 +118,7 @@ def read_edges(path, signal):
                 raise MeasureError(f"{path}: bad time {token}") from None
         elif token[1:] == codes[0] and token[0] in "01xzXZ":
             value = token[0] if token[0] in "01" else None
-            if value is not None and level is not None and value != level:
+            if value == "1" and level == "0":
                 edges.append(now)
             level = value
     return np.array(edges)
@@ -322,7 +322,7 @@ def main(argv=None):
     parser.add_argument("table", help="the bench's wrdata table")
     parser.add_argument("clock", help="VCD file holding the gated host clock")
     parser.add_argument("--clock-signal", default="clk", help="the clock's name in the VCD file")
-    parser.add_argument("--seq-energy-fj", type=float, required=True, help="sequencer energy per clock edge")
+    parser.add_argument("--seq-energy-fj", type=float, required=True, help="sequencer energy per rising clock edge")
     parser.add_argument("--seq-leak-na", type=float, required=True, help="sequencer leakage from VDD")
     args = parser.parse_args(argv)
     try:

@@ -9,7 +9,6 @@
 .include pkdet.spice
 .include vmth.spice
 .include zcd.spice
-.include ../build/seq/seq.spice
 
 .subckt himmel_flip PT_P PT_N LX_P LX_N VS VDD VSS IBIAS CLK CLK_REQ RST_N
 + EW_0 EW_1 EW_2 FW_0 FW_1 FW_2 FW_3 DCDC_EN

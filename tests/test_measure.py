@@ -169,7 +169,7 @@ def arguments(tmp_path, table="system.dat", clock="clk.vcd"):
 
 def test_file_round_trip(tmp_path, capsys):
     write(run(), tmp_path / "system.dat")
-    vcd(tmp_path / "clk.vcd", [(TREL * 1e12 + 2e9, 1), (TREL * 1e12 + 2.1e9, 0)])
+    vcd(tmp_path / "clk.vcd", [(TREL * 1e12 + 2e9, 1), (TREL * 1e12 + 2.1e9, 0), (TREL * 1e12 + 2.2e9, 1)])
     assert measure.main(arguments(tmp_path)) == 0
     assert "clock_edges = 2" in capsys.readouterr().out
 
@@ -194,10 +194,9 @@ def test_missing_files_fail(tmp_path):
 
 
 def test_clock_edges_known_answer(tmp_path):
-    vcd(tmp_path / "clk.vcd", [(125000, 1), (250000, 0), (375000, 1), (375000, 1)], scale="10ps")
-    edges = measure.read_edges(tmp_path / "clk.vcd", "clk")
-    assert np.allclose(edges, [1.25e-6, 2.5e-6, 3.75e-6])
-    assert np.allclose(measure.read_edges(tmp_path / "clk.vcd", "other"), [2.5e-6, 3.75e-6])
+    vcd(tmp_path / "clk.vcd", [(125000, 1), (250000, 0), (375000, 1), (375000, 1)], scale="10 ps")
+    assert np.allclose(measure.read_edges(tmp_path / "clk.vcd", "clk"), [1.25e-6, 3.75e-6])
+    assert np.allclose(measure.read_edges(tmp_path / "clk.vcd", "other"), [2.5e-6])
 
 
 @pytest.mark.parametrize("text, complaint", [
