@@ -8,9 +8,10 @@ T {hcmp: hysteresis comparator that squares the tracker's decision node to VDD l
 The decision node rests near VSUP and falls when the tracker decides, so the input device
 is a PMOS from VSUP: it trips ~0.5 V below VSUP, a short swing for the few pA the
 tracker has at the turn. Input stage (VSUP domain): PMOS input current-limited to 5 nA into
-an NMOS diode; a mirror of it fights a 2.5 nA source (node A), a switched extra mirror
-gives hysteresis; a current-starved inverter makes B = not A. Then a cross-coupled level
-shifter to VDD (no static current) and gates that force both outputs low while EN is low.
+an NMOS diode; a mirror of it fights a 2.5 nA source (node A), and a current-starved
+inverter makes B = not A. There is no hysteresis loop: the decision node already swings
+rail to rail, and a loop switched at nA levels stopped ngspice at the trip. Two VDD inverters with HV
+devices take B down to VDD logic, and gates force both outputs low while EN is low.
 Static current ~3 nA (input high) to ~9 nA (input low) from VSUP; none from VDD.
 Ports: IN   decision node (tracker's ZD), rests near VSUP
        EN   VDD logic, high = outputs active; low forces OUT = OUTB = 0
@@ -129,48 +130,6 @@ N 880 495 840 495 {lab=X}
 C {lab_pin.sym} 840 495 0 0 {name=l19 lab=X}
 N 920 495 1020 495 {lab=VSS}
 C {lab_pin.sym} 1020 495 0 1 {name=l20 lab=VSS}
-T {hysteresis: a second copy switched in while B is high (A low): A then rises only when the
-input passes less than 1.25 nA, ~25 mV higher on IN} 500 685 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 825 0 0 {name=MN2H
-model=sg13_hv_nmos
-spiceprefix=X
-w=1u
-l=4u
-ng=1
-m=1
-as=0.3p
-ad=0.3p
-ps=2.6u
-pd=2.6u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 600 795 600 755 {lab=A}
-C {lab_pin.sym} 600 755 0 1 {name=l21 lab=A}
-N 600 855 600 895 {lab=H}
-C {lab_pin.sym} 600 895 0 1 {name=l22 lab=H}
-N 560 825 520 825 {lab=X}
-C {lab_pin.sym} 520 825 0 0 {name=l23 lab=X}
-N 600 825 700 825 {lab=VSS}
-C {lab_pin.sym} 700 825 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 825 0 0 {name=MN2S
-model=sg13_hv_nmos
-spiceprefix=X
-w=0.3u
-l=0.45u
-ng=1
-m=1
-as=0.09p
-ad=0.09p
-ps=1.2u
-pd=1.2u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 920 795 920 755 {lab=H}
-C {lab_pin.sym} 920 755 0 1 {name=l25 lab=H}
-N 920 855 920 895 {lab=VSS}
-C {lab_pin.sym} 920 895 0 1 {name=l26 lab=VSS}
-N 880 825 840 825 {lab=B}
-C {lab_pin.sym} 840 825 0 0 {name=l27 lab=B}
-N 920 825 1020 825 {lab=VSS}
-C {lab_pin.sym} 1020 825 0 1 {name=l28 lab=VSS}
 T {stage 3: B = not A, 2.5 nA source, HV NMOS 1/1 um} 500 1015 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 1140 0 0 {name=MP3
 model=sg13_hv_pmos
@@ -212,39 +171,40 @@ N 880 1140 840 1140 {lab=A}
 C {lab_pin.sym} 840 1140 0 0 {name=l35 lab=A}
 N 920 1140 1020 1140 {lab=VSS}
 C {lab_pin.sym} 1020 1140 0 1 {name=l36 lab=VSS}
-T {level shifter VSUP -> VDD: HV NMOS 2/0.45 um gated by A, B; LV PMOS 0.3/4 um cross-coupled
-(weak, so the slow 5 nA edges of A and B still flip it). Q = IN high = A high.} 500 1330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 1470 0 0 {name=ML1
-model=sg13_hv_nmos
+T {down-shift to VDD: Q = not B, QB = not Q, HV devices (B at VSUP holds the PMOS off).
+A cross-coupled latch here snapped inside one time step as B crawled through its threshold
+and stopped ngspice; plain inverters follow B with no regeneration. Q = IN high = A high.} 500 1330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 1470 0 0 {name=ML1
+model=sg13_hv_pmos
 spiceprefix=X
-w=2u
+w=0.6u
 l=0.45u
 ng=1
 m=1
-as=0.6p
-ad=0.6p
-ps=4.6u
-pd=4.6u
+as=0.18p
+ad=0.18p
+ps=1.8u
+pd=1.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 600 1440 600 1400 {lab=QB}
-C {lab_pin.sym} 600 1400 0 1 {name=l37 lab=QB}
-N 600 1500 600 1540 {lab=VSS}
-C {lab_pin.sym} 600 1540 0 1 {name=l38 lab=VSS}
-N 560 1470 520 1470 {lab=A}
-C {lab_pin.sym} 520 1470 0 0 {name=l39 lab=A}
-N 600 1470 700 1470 {lab=VSS}
-C {lab_pin.sym} 700 1470 0 1 {name=l40 lab=VSS}
+N 600 1440 600 1400 {lab=VDD}
+C {lab_pin.sym} 600 1400 0 1 {name=l37 lab=VDD}
+N 600 1500 600 1540 {lab=Q}
+C {lab_pin.sym} 600 1540 0 1 {name=l38 lab=Q}
+N 560 1470 520 1470 {lab=B}
+C {lab_pin.sym} 520 1470 0 0 {name=l39 lab=B}
+N 600 1470 700 1470 {lab=VDD}
+C {lab_pin.sym} 700 1470 0 1 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1470 0 0 {name=ML2
 model=sg13_hv_nmos
 spiceprefix=X
-w=2u
+w=0.3u
 l=0.45u
 ng=1
 m=1
-as=0.6p
-ad=0.6p
-ps=4.6u
-pd=4.6u
+as=0.09p
+ad=0.09p
+ps=1.2u
+pd=1.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 920 1440 920 1400 {lab=Q}
 C {lab_pin.sym} 920 1400 0 1 {name=l41 lab=Q}
@@ -254,17 +214,17 @@ N 880 1470 840 1470 {lab=B}
 C {lab_pin.sym} 840 1470 0 0 {name=l43 lab=B}
 N 920 1470 1020 1470 {lab=VSS}
 C {lab_pin.sym} 1020 1470 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1470 0 0 {name=ML3
-model=sg13_lv_pmos
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 1470 0 0 {name=ML3
+model=sg13_hv_pmos
 spiceprefix=X
-w=0.3u
-l=4u
+w=0.6u
+l=0.45u
 ng=1
 m=1
-as=0.09p
-ad=0.09p
-ps=1.2u
-pd=1.2u
+as=0.18p
+ad=0.18p
+ps=1.8u
+pd=1.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1240 1440 1240 1400 {lab=VDD}
 C {lab_pin.sym} 1240 1400 0 1 {name=l45 lab=VDD}
@@ -274,11 +234,11 @@ N 1200 1470 1160 1470 {lab=Q}
 C {lab_pin.sym} 1160 1470 0 0 {name=l47 lab=Q}
 N 1240 1470 1340 1470 {lab=VDD}
 C {lab_pin.sym} 1340 1470 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1470 0 0 {name=ML4
-model=sg13_lv_pmos
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 1470 0 0 {name=ML4
+model=sg13_hv_nmos
 spiceprefix=X
 w=0.3u
-l=4u
+l=0.45u
 ng=1
 m=1
 as=0.09p
@@ -286,14 +246,14 @@ ad=0.09p
 ps=1.2u
 pd=1.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1560 1440 1560 1400 {lab=VDD}
-C {lab_pin.sym} 1560 1400 0 1 {name=l49 lab=VDD}
-N 1560 1500 1560 1540 {lab=Q}
-C {lab_pin.sym} 1560 1540 0 1 {name=l50 lab=Q}
-N 1520 1470 1480 1470 {lab=QB}
-C {lab_pin.sym} 1480 1470 0 0 {name=l51 lab=QB}
-N 1560 1470 1660 1470 {lab=VDD}
-C {lab_pin.sym} 1660 1470 0 1 {name=l52 lab=VDD}
+N 1560 1440 1560 1400 {lab=QB}
+C {lab_pin.sym} 1560 1400 0 1 {name=l49 lab=QB}
+N 1560 1500 1560 1540 {lab=VSS}
+C {lab_pin.sym} 1560 1540 0 1 {name=l50 lab=VSS}
+N 1520 1470 1480 1470 {lab=Q}
+C {lab_pin.sym} 1480 1470 0 0 {name=l51 lab=Q}
+N 1560 1470 1660 1470 {lab=VSS}
+C {lab_pin.sym} 1660 1470 0 1 {name=l52 lab=VSS}
 T {output gates (VDD, HV devices for low leakage): ENB = not EN;
 OUT = NOR(QB, ENB) = Q and EN;  OUTB = NOR(Q, ENB) = QB and EN} 500 1660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 1800 0 0 {name=IEP

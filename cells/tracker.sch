@@ -4,31 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {tracker: voltage tracker on a hold capacitor, shared by the peak detector and the V_m
-track-and-hold (architecture, sections 4 and 5).
-Amplifier: symmetrical OTA, HV PMOS input pair; its output current charges C_T through a
-PMOS diode (tracking upward only), or straight through the reset switch (both ways).
-One loop: OTA (gm ~ 55 nS at 4 nA) into C_T = 2 pF, unity gain near 4 kHz; the mirror
-poles (2 nA into ~20 fF) sit two decades higher.
-Decision: a third output branch ZD gets the same two currents (I2 sourced, I1 sunk) but
-no capacitor: it rests at VSUP while the OTA charges C_T and falls, with only ~4 fF to
-discharge, as soon as the OTA's current reverses (input turned down, or in the hold
-state input below CT). The amplifier that tracked also decides, so its offset cancels
-(design review, DR-1).
-Modes (VDD logic in):  TRK=1, HLD=0: reset, follows IN both ways (Z tied to CT)
-                       TRK=0, HLD=0: tracks IN upward, holds, ZD falls when IN turns down
-                       HLD=1       : holds CT (charge path open), ZD = (IN > CT)
-Ports: IN   input (0 to VSUP - 0.75 V)
-       FB   amplifier's feedback input (tied to CT in use; separate for the loop bench)
-       CT   hold capacitor node
-       ZD   decision node (to hcmp): near VSUP while IN >= CT, falls when IN < CT
-       TRK  VDD logic, high = reset (follow both ways)
-       HLD  VDD logic, high = hold (lock)
-       ACT  VDD logic out, high while the decision is valid (not reset)
-       VSUP supply of the analog part (V_DDA in the peak detector, VDD in the V_m hold)
-       VDD  control logic supply;  VSS ground
-       IB   bias: the bias block sinks 10 nA from it through the diode-connected PMOS;
-            the node is the PMOS gate bias (VSUP - V_SG at 10 nA) for the neighbouring leaves} 0 -445 0 0 0.35 0.35 {}
+T {tracker: voltage tracker on a hold capacitor
+Symmetrical OTA with an HV PMOS input pair. Its output current charges C_T through a PMOS
+diode (upward only), or straight through the reset switch (both ways). One loop: gm ~55 nS
+at 4 nA into 2.1 pF, unity gain near 4 kHz; the mirror poles sit two decades higher.
+ZD is a third output branch with the same two currents and no capacitor. It rests at VSUP
+while the OTA charges C_T and falls once that current reverses, so the amplifier that
+tracked also decides and its offset cancels.
+Modes (VDD logic):  TRK=1 HLD=0  reset, follows IN both ways (Z tied to CT)
+                    TRK=0 HLD=0  tracks IN upward, ZD falls when IN turns down
+                    HLD=1        holds CT, ZD high while IN > CT
+ACT is taken from RSB_H, so it rises only once both reset devices are open.
+KICK drives the bottom plate of C_K. Tied to ACT, it lifts CT by VDD x C_K / 2.1 pF
+(17 to 21 mV) after the reset switch opens, so ZD stays low until IN has risen that far.
+Tie KICK to VSS where the held value must stay exact.
+IBST is the gate of the tail boost, on only in reset: tied to IB it adds ~60 nA to the
+tail (~200 nA more in all) so that CT follows a 0.26 V drop of V_H within 16 us. Tie IBST
+to VSUP for no boost.
+IB: the bias block sinks 10 nA through the diode MPR; the node is the PMOS gate bias of
+the neighbouring leaves.} 0 -445 0 0 0.35 0.35 {}
 C {ipin.sym} 0 40 0 0 {name=p_IN lab=IN}
 C {ipin.sym} 0 80 0 0 {name=p_FB lab=FB}
 C {iopin.sym} 0 120 0 0 {name=p_CT lab=CT}
@@ -36,6 +30,8 @@ C {opin.sym} 0 160 0 0 {name=p_ZD lab=ZD}
 C {ipin.sym} 0 200 0 0 {name=p_TRK lab=TRK}
 C {ipin.sym} 0 240 0 0 {name=p_HLD lab=HLD}
 C {opin.sym} 0 280 0 0 {name=p_ACT lab=ACT}
+C {ipin.sym} 0 480 0 0 {name=p_KICK lab=KICK}
+C {ipin.sym} 0 520 0 0 {name=p_IBST lab=IBST}
 C {iopin.sym} 0 320 0 0 {name=p_VSUP lab=VSUP}
 C {iopin.sym} 0 360 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} 0 400 0 0 {name=p_VSS lab=VSS}
@@ -403,7 +399,7 @@ C {lab_pin.sym} 580 2960 0 1 {name=l69 lab=CT}
 N 580 3060 580 3100 {lab=VSS}
 C {lab_pin.sym} 580 3100 0 1 {name=l70 lab=VSS}
 T {--- control logic (VDD, HV devices for low leakage)
-TRKB = not TRK; HLDB = not HLD; RS = TRK and not HLD = NOR(TRKB, HLD); ACT = not RS} 500 3220 0 0 0.3 0.3 {}
+TRKB = not TRK; HLDB = not HLD; RS = TRK and not HLD = NOR(TRKB, HLD); RSN = not RS} 500 3220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 3360 0 0 {name=I1P
 model=sg13_hv_pmos
 spiceprefix=X
@@ -578,8 +574,8 @@ pd=1.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1240 3570 1240 3530 {lab=VDD}
 C {lab_pin.sym} 1240 3530 0 1 {name=l103 lab=VDD}
-N 1240 3630 1240 3670 {lab=ACT}
-C {lab_pin.sym} 1240 3670 0 1 {name=l104 lab=ACT}
+N 1240 3630 1240 3670 {lab=RSN}
+C {lab_pin.sym} 1240 3670 0 1 {name=l104 lab=RSN}
 N 1200 3600 1160 3600 {lab=RS}
 C {lab_pin.sym} 1160 3600 0 0 {name=l105 lab=RS}
 N 1240 3600 1340 3600 {lab=VDD}
@@ -596,8 +592,8 @@ ad=0.09p
 ps=1.2u
 pd=1.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1560 3570 1560 3530 {lab=ACT}
-C {lab_pin.sym} 1560 3530 0 1 {name=l107 lab=ACT}
+N 1560 3570 1560 3530 {lab=RSN}
+C {lab_pin.sym} 1560 3530 0 1 {name=l107 lab=RSN}
 N 1560 3630 1560 3670 {lab=VSS}
 C {lab_pin.sym} 1560 3670 0 1 {name=l108 lab=VSS}
 N 1520 3600 1480 3600 {lab=RS}
@@ -642,8 +638,8 @@ N 920 3900 920 3860 {lab=RS_H}
 C {lab_pin.sym} 920 3860 0 1 {name=l115 lab=RS_H}
 N 920 3960 920 4000 {lab=VSS}
 C {lab_pin.sym} 920 4000 0 1 {name=l116 lab=VSS}
-N 880 3930 840 3930 {lab=ACT}
-C {lab_pin.sym} 840 3930 0 0 {name=l117 lab=ACT}
+N 880 3930 840 3930 {lab=RSN}
+C {lab_pin.sym} 840 3930 0 0 {name=l117 lab=RSN}
 N 920 3930 1020 3930 {lab=VSS}
 C {lab_pin.sym} 1020 3930 0 1 {name=l118 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 3930 0 0 {name=LA3
@@ -766,3 +762,147 @@ N 880 4170 840 4170 {lab=HLDB_H}
 C {lab_pin.sym} 840 4170 0 0 {name=l141 lab=HLDB_H}
 N 920 4170 1020 4170 {lab=VSUP}
 C {lab_pin.sym} 1020 4170 0 1 {name=l142 lab=VSUP}
+T {--- tail boost in reset: 12/4 um against the 2/4 um diode, ~60 nA. The switch opens
+with the reset PMOS (RSB_H), so tracking and hold keep the 4 nA tail} 500 4390 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 4515 0 0 {name=MPB
+model=sg13_hv_pmos
+spiceprefix=X
+w=12u
+l=4u
+ng=1
+m=1
+as=3.6p
+ad=3.6p
+ps=24.6u
+pd=24.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 600 4485 600 4445 {lab=VSUP}
+C {lab_pin.sym} 600 4445 0 1 {name=l201 lab=VSUP}
+N 600 4545 600 4585 {lab=TB}
+C {lab_pin.sym} 600 4585 0 1 {name=l202 lab=TB}
+N 560 4515 520 4515 {lab=IBST}
+C {lab_pin.sym} 520 4515 0 0 {name=l203 lab=IBST}
+N 600 4515 700 4515 {lab=VSUP}
+C {lab_pin.sym} 700 4515 0 1 {name=l204 lab=VSUP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 4515 0 0 {name=MSB
+model=sg13_hv_pmos
+spiceprefix=X
+w=0.6u
+l=0.45u
+ng=1
+m=1
+as=0.18p
+ad=0.18p
+ps=1.8u
+pd=1.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 920 4485 920 4445 {lab=TB}
+C {lab_pin.sym} 920 4445 0 1 {name=l205 lab=TB}
+N 920 4545 920 4585 {lab=TL}
+C {lab_pin.sym} 920 4585 0 1 {name=l206 lab=TL}
+N 880 4515 840 4515 {lab=RSB_H}
+C {lab_pin.sym} 840 4515 0 0 {name=l207 lab=RSB_H}
+N 920 4515 1020 4515 {lab=VSUP}
+C {lab_pin.sym} 1020 4515 0 1 {name=l208 lab=VSUP}
+T {arming capacitor: 5 x 5 um MIM (38 fF) from KICK to CT; a VDD step on KICK lifts CT
+by 1.8 % of VDD (ratio of two MIMs, so no resistor or threshold enters)} 500 4705 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 580 4830 0 0 {name=CK
+model=cap_cmim
+spiceprefix=X
+w=5u
+l=5u
+m=1}
+N 580 4800 580 4760 {lab=CT}
+C {lab_pin.sym} 580 4760 0 1 {name=l209 lab=CT}
+N 580 4860 580 4900 {lab=KICK}
+C {lab_pin.sym} 580 4900 0 1 {name=l210 lab=KICK}
+T {wire load estimate: ZD to the comparator input, ~20 um of Metal2} 1100 4705 0 0 0.3 0.3 {}
+C {capa.sym} 1180 4830 0 0 {name=CWZD
+value=3f
+m=1}
+N 1180 4800 1180 4760 {lab=ZD}
+C {lab_pin.sym} 1180 4760 0 1 {name=l211 lab=ZD}
+N 1180 4860 1180 4900 {lab=VSS}
+C {lab_pin.sym} 1180 4900 0 1 {name=l212 lab=VSS}
+T {--- ACT from RSB_H (VDD inverters with HV devices; RSB_H at VSUP keeps the PMOS off):
+ACT rises after both reset devices are open and falls as soon as RSB_H does} 500 5020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 5160 0 0 {name=I4P
+model=sg13_hv_pmos
+spiceprefix=X
+w=0.6u
+l=0.45u
+ng=1
+m=1
+as=0.18p
+ad=0.18p
+ps=1.8u
+pd=1.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 600 5130 600 5090 {lab=VDD}
+C {lab_pin.sym} 600 5090 0 1 {name=l213 lab=VDD}
+N 600 5190 600 5230 {lab=ACTB}
+C {lab_pin.sym} 600 5230 0 1 {name=l214 lab=ACTB}
+N 560 5160 520 5160 {lab=RSB_H}
+C {lab_pin.sym} 520 5160 0 0 {name=l215 lab=RSB_H}
+N 600 5160 700 5160 {lab=VDD}
+C {lab_pin.sym} 700 5160 0 1 {name=l216 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 5160 0 0 {name=I4N
+model=sg13_hv_nmos
+spiceprefix=X
+w=0.3u
+l=0.45u
+ng=1
+m=1
+as=0.09p
+ad=0.09p
+ps=1.2u
+pd=1.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 920 5130 920 5090 {lab=ACTB}
+C {lab_pin.sym} 920 5090 0 1 {name=l217 lab=ACTB}
+N 920 5190 920 5230 {lab=VSS}
+C {lab_pin.sym} 920 5230 0 1 {name=l218 lab=VSS}
+N 880 5160 840 5160 {lab=RSB_H}
+C {lab_pin.sym} 840 5160 0 0 {name=l219 lab=RSB_H}
+N 920 5160 1020 5160 {lab=VSS}
+C {lab_pin.sym} 1020 5160 0 1 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 5160 0 0 {name=I5P
+model=sg13_hv_pmos
+spiceprefix=X
+w=1.2u
+l=0.45u
+ng=1
+m=1
+as=0.36p
+ad=0.36p
+ps=3u
+pd=3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1240 5130 1240 5090 {lab=VDD}
+C {lab_pin.sym} 1240 5090 0 1 {name=l221 lab=VDD}
+N 1240 5190 1240 5230 {lab=ACT}
+C {lab_pin.sym} 1240 5230 0 1 {name=l222 lab=ACT}
+N 1200 5160 1160 5160 {lab=ACTB}
+C {lab_pin.sym} 1160 5160 0 0 {name=l223 lab=ACTB}
+N 1240 5160 1340 5160 {lab=VDD}
+C {lab_pin.sym} 1340 5160 0 1 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 5160 0 0 {name=I5N
+model=sg13_hv_nmos
+spiceprefix=X
+w=0.6u
+l=0.45u
+ng=1
+m=1
+as=0.18p
+ad=0.18p
+ps=1.8u
+pd=1.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1560 5130 1560 5090 {lab=ACT}
+C {lab_pin.sym} 1560 5090 0 1 {name=l225 lab=ACT}
+N 1560 5190 1560 5230 {lab=VSS}
+C {lab_pin.sym} 1560 5230 0 1 {name=l226 lab=VSS}
+N 1520 5160 1480 5160 {lab=ACTB}
+C {lab_pin.sym} 1480 5160 0 0 {name=l227 lab=ACTB}
+N 1560 5160 1660 5160 {lab=VSS}
+C {lab_pin.sym} 1660 5160 0 1 {name=l228 lab=VSS}

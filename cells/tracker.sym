@@ -32,16 +32,22 @@ T {HLD} -115 -6 0 0 0.2 0.2 {}
 B 5 137.5 -22.5 142.5 -17.5 {name=ACT dir=out sim_pinnumber=7}
 L 4 120 -20 140 -20 {}
 T {ACT} 115 -26 0 1 0.2 0.2 {}
-B 5 137.5 -2.5 142.5 2.5 {name=VSUP dir=inout sim_pinnumber=8}
+B 5 -142.5 17.5 -137.5 22.5 {name=KICK dir=in sim_pinnumber=8}
+L 4 -140 20 -120 20 {}
+T {KICK} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=IBST dir=in sim_pinnumber=9}
+L 4 -140 40 -120 40 {}
+T {IBST} -115 34 0 0 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=VSUP dir=inout sim_pinnumber=10}
 L 4 120 0 140 0 {}
 T {VSUP} 115 -6 0 1 0.2 0.2 {}
-B 5 137.5 17.5 142.5 22.5 {name=VDD dir=inout sim_pinnumber=9}
+B 5 137.5 17.5 142.5 22.5 {name=VDD dir=inout sim_pinnumber=11}
 L 4 120 20 140 20 {}
 T {VDD} 115 14 0 1 0.2 0.2 {}
-B 5 137.5 37.5 142.5 42.5 {name=VSS dir=inout sim_pinnumber=10}
+B 5 137.5 37.5 142.5 42.5 {name=VSS dir=inout sim_pinnumber=12}
 L 4 120 40 140 40 {}
 T {VSS} 115 34 0 1 0.2 0.2 {}
-B 5 137.5 57.5 142.5 62.5 {name=IB dir=inout sim_pinnumber=11}
+B 5 137.5 57.5 142.5 62.5 {name=IB dir=inout sim_pinnumber=13}
 L 4 120 60 140 60 {}
 T {IB} 115 54 0 1 0.2 0.2 {}
 T {@symname} -120 -110 0 0 0.3 0.3 {}
