@@ -4,10 +4,10 @@
 * ------------------------------------------------------------------------------------------
 * Run by benches/system.py, which puts the corner's models, the leaf cells and the kit's
 * standard cells in front of this body.
-* The run starts from rest (uic), never from an operating point. C_S is charged to {vs}, and a
-* bench source in series with it brings the storage pin up in the first 10 us; VDD then rises
-* from 0 in 10 us with RST_N low. The transducer current rises through zero at trel, where
-* RST_N is released.
+* The run starts from rest (uic), never from an operating point: C_S is charged to {vs}, and so
+* is V_DDA, which the selector takes from VS; every other node starts at 0. VDD then rises from
+* 0 in 10 us with RST_N low. The transducer current rises through zero at trel, where RST_N is
+* released.
 
 .include ../spice/himmel_flip.spice
 .include ../rtl/sg13g2_xspice.spice
@@ -35,32 +35,22 @@ cl lx_p lx_n 5p
 * ---- storage capacitor, 20 mohm ESR, charged; ammeter at the pin ----
 vm_vs vs cs_e 0
 rcs   cs_e cs_t 20m
-cs    cs_t cs_b 10u ic={vs}
-vcs   cs_b 0 pwl(0 {-vs} 10u 0)
-.ic v(cs_b)={-vs}
+cs    cs_t 0 10u ic={vs}
+.ic v(cs_t)={vs} v(cs_e)={vs} v(vs)={vs} v(xdut.vdda)={vs}
 
 * ---- control supply: ramp from 0 in 10 us, 1 ohm, 100 nF bench decoupling ----
-vdd    vdd_s 0 pwl(0 0 10u 0 20u {vdd})
+vdd    vdd_s 0 pwl(0 0 10u {vdd})
 rvdd   vdd_s vdd_r 1
 cvdd   vdd_r 0 100n
 vm_vdd vdd_r vdd 0
 
 * ---- bias: 100 nA from the bench's source at VDD, 1 Gohm ----
-ibias vdd_s ib_n pwl(0 0 10u 0 20u 100n)
+ibias vdd_s ib_n pwl(0 0 10u 100n)
 rib   vdd_s ib_n 1g
 vm_ib ib_n ibias 0
 
 * ---- host clock: 4 MHz, run only while CLK_REQ is high ----
 xclk clk clk_req host_clock
-
-* ---- time points through the supply ramps ----
-* Level shifters and latches all over the chip resolve while the supplies ramp; each such
-* flip must start from a short step, or Newton overshoots on the kit's MOS models and the run
-* stops. Edges of this idle source put a breakpoint every 5 ns (VDD) and 25 ns (VS).
-vbrk_vs  brk_vs  0 pulse(0 1m 0 1n 1n 24n 50n 220)
-vbrk_vdd brk_vdd 0 pulse(0 1m 9u 1n 1n 4n 10n 1400)
-rbrk_vs  brk_vs  0 1meg
-rbrk_vdd brk_vdd 0 1meg
 
 * ---- host: DCDC_EN into a host buffer ----
 vhost hvdd 0 {vdd}
@@ -93,7 +83,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 * trel, six cycles of 130 Hz and 400 us for the last flip (keep in step with fpt and trel)
-tran 50n 46.61m 0 2u uic
+tran 50n 46.61m 0 1u uic
 wrdata system.dat v(pt_p) v(pt_n) v(lx_p) v(lx_n) v(vs) v(dcdc_en) v(rst_n) v(xdut.vdda) v(xdut.vh) v(xdut.a) v(xdut.bp) v(xdut.bn) i(vm_pt) i(vm_cp) i(vm_vs) i(vm_vdd) i(vm_ib) v(vdd)
 eprvcd clk > clock.vcd
 rusage

@@ -8,6 +8,13 @@ Writes the same subcircuit as netlist2spice.py, with the same ports. The kit
 cell on each port stays transistors, joined to the gates by a bridge; every
 other cell is its event-driven view from VIEWS.spice (cell name + "_xspice").
 A DIGITAL_PORT is left digital, its port cell a gate too.
+
+After each edge of an output, idle bridges driven by delayed copies of it put
+analog breakpoints MARKS after the edge. They drive nothing of the circuit.
+Without them the solver can take one step of ~100 ns across the driven block's
+whole response, and a step across a latch's regeneration makes the kit's MOS
+model diverge with no way back (ngspice restarts a failed step from the failed
+iterate).
 """
 
 import sys
@@ -15,6 +22,7 @@ import sys
 from netlist2spice import Netlist, instance, pin_orders
 
 SUFFIX = "_xspice"
+MARKS = ("0.3n", "1n", "2n", "4n", "8n", "16n")
 
 
 def port_cells(netlist, digital):
@@ -46,7 +54,10 @@ def main(netlist_path, source_path, cells_path, views_path, out_path, *digital):
              f".subckt {netlist.name} {' '.join(names)} VDD VSS",
              ".model port_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
              ".model port_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f "
-             "t_rise=100p t_fall=100p)"]
+             "t_rise=100p t_fall=100p)",
+             ".model mark_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)"]
+    lines += [f".model mark_{k} d_buffer(rise_delay={delay} fall_delay={delay} input_load=1f)"
+              for k, delay in enumerate(MARKS)]
     constants = set()
     for index, (label, kind, connections) in enumerate(netlist.cells()):
         if label in boundary:
@@ -59,6 +70,10 @@ def main(netlist_path, source_path, cells_path, views_path, out_path, *digital):
             else:
                 lines.append(f"a{index} [{inner}] [{bridge}] port_out")
                 lines.append(f"x{index} {' '.join(instance(label, kind, {'A': bridge, 'X': port}, kit[kind]))} {kind}")
+                for k in range(len(MARKS)):
+                    lines.append(f"a{index}_m{k} {inner} {port}_m{k} mark_{k}")
+                    lines.append(f"a{index}_b{k} [{port}_m{k}] [{port}_mark{k}] mark_out")
+                    lines.append(f"r{index}_m{k} {port}_mark{k} VSS 1meg")
             continue
         if kind + SUFFIX not in views:
             raise SystemExit(f"netlist2xspice: cell {kind} has no view in {views_path}")
