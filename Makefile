@@ -25,7 +25,7 @@ cells: $(CELLS:%=build/cells/%.spice)
 $(CELLS:%=build/cells/%.spice): $(wildcard cells/*.sch cells/*.sym) tools/netlist_cells.sh
 	sh tools/netlist_cells.sh build/cells
 
-seq: build/seq/seq.spice build/seq/seq_xspice.spice build/bench/seq_energy_clock.inc
+seq: build/seq/seq.spice build/seq/seq_xspice.spice build/bench/seq_energy_clock.inc build/bench/stage_marks.inc
 
 $(LIB): $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(dir $@)
@@ -40,7 +40,7 @@ build/seq/seq.spice: build/seq/seq.json tools/netlist2spice.py
 
 # the same netlist as XSPICE gates behind its port cells, for the whole-circuit run
 build/seq/seq_xspice.spice: build/seq/seq.json tools/netlist2xspice.py tools/netlist2spice.py rtl/sg13g2_xspice.spice
-	python3 tools/netlist2xspice.py $< rtl/seq.sv $(KIT)/spice/sg13g2_stdcell.spice rtl/sg13g2_xspice.spice $@ clk clk_req
+	python3 tools/netlist2xspice.py $< rtl/seq.sv $(KIT)/spice/sg13g2_stdcell.spice rtl/sg13g2_xspice.spice $@ dense=sp,sn,a,bp,bn clk clk_req
 
 # the XSPICE view against the RTL on tests/cases/seq_equivalence.txt, and each cell's event view
 seq-equivalence: seq
@@ -48,6 +48,11 @@ seq-equivalence: seq
 
 system: cells seq
 	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt
+
+# time-step marks after the logic edges of benches ls and pwrstage (tools/edge_marks.py)
+build/bench/stage_marks.inc: tools/edge_marks.py
+	mkdir -p build/bench
+	python3 tools/edge_marks.py vmk mk 0.5 40 2.1 3.1 4.085 5.0 5.1 12.1 > $@
 
 # the sequencer's energy per clock edge and its leakage, on transistors (bench seq_energy)
 build/bench/seq_energy_clock.inc: tools/clock_pwl.py

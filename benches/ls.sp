@@ -1,72 +1,93 @@
-ls bench: level-shifter delay and break-before-make gap of the A and BP drivers
-* A falls and BP rises on the same input edge (t = 200 ns), as the sequencer drives them
-* at the end of an energize; A rises again at 400 ns (make edge of A, off edge of BP).
-* Each driver carries its real switches: A two flip switches (tg, channel at 1.35 V),
-* BP one nsw_lx and one psw (LX at 0 and VS). V_DDA: 2.7 V behind 2 ohm plus the decap.
-* Gap (conservative): from the later of A's NMOS gate < 0.5 V and PMOS gate > V_DDA - 0.5 V
-* to the earlier of BP's NMOS gate > 0.5 V and PMOS gate < V_DDA - 0.5 V.
+ls bench: switch order and gaps of the power stage's drivers, one transfer and one flip into the park
+* The whole power stage with its transducer capacitor (23 nF), inductor and storage node, driven
+* as the sequencer drives it: from the park (SP closed), A closes at 2.1 us for 1.0 us (energize),
+* on its falling edge BP closes until 4.085 us (the inductor's zero current, set from the bench);
+* SP opens at 5.0 us, A closes at 5.1 us for 7.0 us (flip) and opens into the park.
+* A switch is taken as closed from its gate's threshold: an NMOS gate above 0.5 V, a PMOS gate
+* below V_DDA - 0.5 V (V_DDA read at the same instant); open on the other side of it.
+* Figures, in ns:
+*   a_on_gap_ns      park open (both ground switches) to A closing, energize and flip (least)
+*   a_b_gap_ns       A open to BP's ground switch closing (LX_P), end of energize
+*   a_pb_gap_ns      A open to BP's output PMOS closing (LX_N), end of energize
+*   park_gap_ns      A open to the park closed on both nodes, end of flip (at most 1.5 ns)
+*   pmos_park_gap_ns BP's output PMOS open to the park closing on its node (LX_N), end of B;
+*                    the break-before-make of a PMOS and NMOS pair on one node (1 to 5 ns)
+*   ls_delay_ns      the sequencer's A edge to A's gates, the slowest of its edges
+* Logic from kit buffers fed by PWL sources with 5 ns edges; the bias block's 10 nA sink on IB.
+.include ../spice/pwrstage.spice
+* time-step marks, 0.5 ns apart for 20 ns from each logic edge (a source on a node of its own)
+.include ../build/bench/stage_marks.inc
 VDDS vdds 0 {vdd}
-VDDAS vddas 0 2.7
-RDDA vddas vdda 2
-XDC vdda 0 decap
-VVS vs 0 {vs}
-VCM cm 0 1.35
-* inputs: PULSE sources with 5 ns edges into kit buffers, as the sequencer drives them
-VINA ina 0 PWL(0 {vdd} 200n {vdd} 205n 0 400n 0 405n {vdd} 700n {vdd})
-VINB inb 0 PWL(0 0 200n 0 205n {vdd} 400n {vdd} 405n 0 700n 0)
-XBA a ina vdds 0 sg13g2_buf_2
-XBB bp inb vdds 0 sg13g2_buf_2
-XDA a ag agb aon vdda vdds 0 ls_buf NNO=20 NPO=5 NPB=20 NNB=2 NPD=12
-XDB bp bpg bpgb bpon vdda vdds 0 ls_buf NNO=2 NPO=1 NPB=9 NNB=1 NPD=3
-XT1 cm cm ag agb vdda 0 tg
-XT2 cm cm ag agb vdda 0 tg
-XN1 0 bpg 0 nsw_lx
-XP1 vs vs bpgb psw
+CP pp pn 23n
+L1 lp li 220u
+RL1 li ln 4.9 tc1=0.0039
+VAM vsi vs 0
+CS vs cse 10u
+RCS cse 0 20m
+VVS vsx 0 {vs}
+RVS vsx vs 1
+* C_P charged to ~2.7 V by a current pulse across it (as the transducer charges it), with PT_N
+* held by SP; a start from the bench's own operating point (none converges with C_P or C_S
+* floating at a set voltage)
+IPT pn pp PWL(0 0 0.1u 0 0.15u 62.1m 1.1u 62.1m 1.15u 0)
+IB ib 0 10n
+VSP spi 0 PWL(0 {vdd} 5u {vdd} 5.005u 0)
+VA ai 0 PWL(0 0 2.1u 0 2.105u {vdd} 3.1u {vdd} 3.105u 0 5.1u 0 5.105u {vdd} 12.1u {vdd} 12.105u 0)
+VB bi 0 PWL(0 0 3.1u 0 3.105u {vdd} 4.085u {vdd} 4.09u 0)
+XBS sp spi vdds 0 sg13g2_buf_2
+XBA a ai vdds 0 sg13g2_buf_2
+XBB bp bi vdds 0 sg13g2_buf_2
+XS pp pn lp ln vsi vh vdda vdds 0 sp 0 a bp 0 ib pwrstage
 .control
 set num_threads=1
-tran 0.05n 700n
+save a vdds vdda xs.ag xs.agb xs.npg xs.nng xs.ppg xs.png
+tran 2n 12.6u 0 2n
 let vh = v(vdds)[0] / 2
-meas tran t_a_in_f when v(a)=$&vh fall=1
-meas tran t_b_in_r when v(bp)=$&vh rise=1
-meas tran t_a_in_r when v(a)=$&vh rise=1
-meas tran t_ag_f when v(ag)=1.35 fall=1
-meas tran t_agb_r when v(agb)=1.35 rise=1
-meas tran t_bpg_r when v(bpg)=1.35 rise=1
-meas tran t_bpgb_f when v(bpgb)=1.35 fall=1
-meas tran t_ag_r when v(ag)=1.35 rise=1
-meas tran t_bpg_f when v(bpg)=1.35 fall=1
-meas tran t_aoff1 when v(ag)=0.5 fall=1
-meas tran t_aoff2 when v(agb)=2.2 rise=1
-meas tran t_bon1 when v(bpg)=0.5 rise=1
-meas tran t_bon2 when v(bpgb)=2.2 fall=1
-meas tran vdda_min min v(vdda) from=190n to=300n
-let d1 = (t_ag_f - t_a_in_f) * 1e9
-let d2 = (t_agb_r - t_a_in_f) * 1e9
-let d3 = (t_bpg_r - t_b_in_r) * 1e9
-let d4 = (t_bpgb_f - t_b_in_r) * 1e9
-let d5 = (t_ag_r - t_a_in_r) * 1e9
-echo "a_off_delay_ns = $&d1"
-echo "a_offb_delay_ns = $&d2"
-echo "bp_on_delay_ns = $&d3"
-echo "bp_onb_delay_ns = $&d4"
-echo "a_on_delay_ns = $&d5"
-let m12 = 0.5 * (d1 + d2 + abs(d1 - d2))
-let m34 = 0.5 * (d3 + d4 + abs(d3 - d4))
-let m14 = 0.5 * (m12 + m34 + abs(m12 - m34))
-let ls_delay_ns = 0.5 * (m14 + d5 + abs(m14 - d5))
-let aoff = 0.5 * (t_aoff1 + t_aoff2 + abs(t_aoff1 - t_aoff2))
-let bon = 0.5 * (t_bon1 + t_bon2 - abs(t_bon1 - t_bon2))
-let bbm_gap_ns = (bon - aoff) * 1e9
-* charge from the V_DDA source on each edge (the window covers the decap's recharge, and starts
-* after the initial settling); gate-drive power for ~3 transfers and one flip a half period,
-* 260 half periods a second, each transfer and the flip taken as one pair of edges (upper bound)
-meas tran q_off_on integ i(vddas) from=150n to=390n
-meas tran q_on_off integ i(vddas) from=390n to=690n
-let q1_pc = -q_off_on * 1e12
-let q2_pc = -q_on_off * 1e12
-echo "charge_a_off_bp_on_pc = $&q1_pc"
-echo "charge_a_on_bp_off_pc = $&q2_pc"
-let gate_power_uw = 4 * (q1_pc + q2_pc) * 1e-12 * 2.7 * 260 * 1e6
-print ls_delay_ns bbm_gap_ns gate_power_uw
+let agb = v(xs.agb) - v(vdda)
+let ppg = v(xs.ppg) - v(vdda)
+* energize start (park opens, then A closes), and flip start
+meas tran t_po1 when v(xs.npg)=0.5 fall=1
+meas tran t_po2 when v(xs.nng)=0.5 fall=1
+meas tran t_ac1 when v(xs.ag)=0.5 rise=1
+meas tran t_ac2 when agb=-0.5 fall=1
+meas tran t_po3 when v(xs.npg)=0.5 fall=2
+meas tran t_po4 when v(xs.nng)=0.5 fall=2
+meas tran t_ac3 when v(xs.ag)=0.5 rise=2
+meas tran t_ac4 when agb=-0.5 fall=2
+* energize end: A opens, BP's switches close
+meas tran t_ao1 when v(xs.ag)=0.5 fall=1
+meas tran t_ao2 when agb=-0.5 rise=1
+meas tran t_bn when v(xs.npg)=0.5 rise=1
+meas tran t_bp when ppg=-0.5 fall=1
+* end of B: PMOS opens, the park closes on LX_N
+meas tran t_bpo when ppg=-0.5 rise=1
+meas tran t_pk when v(xs.nng)=0.5 rise=1
+* flip end: A opens into the park
+meas tran t_ao3 when v(xs.ag)=0.5 fall=2
+meas tran t_ao4 when agb=-0.5 rise=2
+meas tran t_pk1 when v(xs.npg)=0.5 rise=2
+meas tran t_pk2 when v(xs.nng)=0.5 rise=2
+* delays from the sequencer's A edges
+meas tran t_in_r when v(a)=$&vh rise=1
+meas tran t_in_f when v(a)=$&vh fall=1
+let a_on_gap_ns = 1e9 * (0.5 * (t_ac1 + t_ac2 - abs(t_ac1 - t_ac2)) - 0.5 * (t_po1 + t_po2 + abs(t_po1 - t_po2)))
+let g2 = 1e9 * (0.5 * (t_ac3 + t_ac4 - abs(t_ac3 - t_ac4)) - 0.5 * (t_po3 + t_po4 + abs(t_po3 - t_po4)))
+let a_on_gap_ns = 0.5 * (a_on_gap_ns + g2 - abs(a_on_gap_ns - g2))
+let ao1 = 0.5 * (t_ao1 + t_ao2 + abs(t_ao1 - t_ao2))
+let a_b_gap_ns = (t_bn - ao1) * 1e9
+let a_pb_gap_ns = (t_bp - ao1) * 1e9
+let ao3 = 0.5 * (t_ao3 + t_ao4 + abs(t_ao3 - t_ao4))
+let pk = 0.5 * (t_pk1 + t_pk2 + abs(t_pk1 - t_pk2))
+let park_gap_ns = (pk - ao3) * 1e9
+let pmos_park_gap_ns = (t_pk - t_bpo) * 1e9
+let d_on = (0.5 * (t_ac1 + t_ac2 + abs(t_ac1 - t_ac2)) - t_in_r) * 1e9
+let d_off = (ao1 - t_in_f) * 1e9
+let ls_delay_ns = 0.5 * (d_on + d_off + abs(d_on - d_off))
+echo "a_on_gap_ns = $&a_on_gap_ns"
+echo "a_b_gap_ns = $&a_b_gap_ns"
+echo "a_pb_gap_ns = $&a_pb_gap_ns"
+echo "park_gap_ns = $&park_gap_ns"
+echo "pmos_park_gap_ns = $&pmos_park_gap_ns"
+echo "ls_delay_ns = $&ls_delay_ns"
 .endc
 .end

@@ -3,20 +3,32 @@ pwrstage bench: one energize plus BP transfer into VS, then one flip of C_P thro
 * one deck, one for each test, stop with 'timestep too small' at the first switching edge,
 * while each copy alone runs; so the two tests run one after the other.)
 * Inductor: 220 uH with 4.9 ohm series at 27 C, +0.39 %/K (Q = 20 near 71 kHz).
-* C_S: 10 uF with 20 mohm ESR; its current is read across the ESR.
+* Storage node: C_S 10 uF with 20 mohm ESR beside a 2.5 V source through 1 ohm; the energy into
+*   it is read at the stage's VS pin (VAM).
 * Transfer: V_PT = 2.7 V, SP closed; A closes at 2.1 us for 1.0 us, on its falling edge BP
 *   closes; BP's input falls at 4.085 us, at the inductor's zero current (set from the bench).
-*   transfer_eff_pct = energy into C_S / energy out of C_P * 100.
+*   transfer_eff_pct = energy into the storage node / energy out of C_P * 100.
 * Flip: from the V_PT left by the transfer (~2.44 V, not 2.7 V): SP opens at 5.0 us, A closes
-*   at 5.1 us for 7.0 us. flip_eff = |V_PT after| / |V_PT before|.
+*   at 5.1 us for 7.0 us. flip_eff = |V_PT after| / |V_PT before|. When A opens, the current
+*   left in L (il_flip_end) circulates in the LX park; lx_ring_v is the largest |LX_P| or
+*   |LX_N| from 1 us after A opens to the end (16 us).
 * Logic from kit buffers fed by PWL sources with 5 ns edges; the bias block's 10 nA sink on IB.
 .include ../spice/pwrstage.spice
+* time-step marks, 0.5 ns apart for 20 ns from each logic edge (a source on a node of its own)
+.include ../build/bench/stage_marks.inc
 VDDS vdds 0 {vdd}
 CP pp pn 23n
 L1 lp li 220u
 RL1 li ln 4.9 tc1=0.0039
+VAM vsi vs 0
 CS vs cse 10u
 RCS cse 0 20m
+VVS vsx 0 {vs}
+RVS vsx vs 1
+* C_P charged to ~2.7 V by a current pulse across it (as the transducer charges it), with PT_N
+* held by SP; a start from the bench's own operating point (none converges with C_P or C_S
+* floating at a set voltage)
+IPT pn pp PWL(0 0 0.1u 0 0.15u 62.1m 1.1u 62.1m 1.15u 0)
 IB ib 0 10n
 VSP spi 0 PWL(0 {vdd} 5u {vdd} 5.005u 0)
 VA ai 0 PWL(0 0 2.1u 0 2.105u {vdd} 3.1u {vdd} 3.105u 0 5.1u 0 5.105u {vdd} 12.1u {vdd} 12.105u 0)
@@ -24,19 +36,18 @@ VB bi 0 PWL(0 0 3.1u 0 3.105u {vdd} 4.085u {vdd} 4.09u 0)
 XBS sp spi vdds 0 sg13g2_buf_2
 XBA a ai vdds 0 sg13g2_buf_2
 XBB bp bi vdds 0 sg13g2_buf_2
-XS pp pn lp ln vs vh vdda vdds 0 sp 0 a bp 0 ib pwrstage
-.ic v(pp)=2.7 v(pn)=0 v(lp)=0 v(ln)=0 v(vs)={vs} v(vdda)=2.7 v(vh)=2.7
+XS pp pn lp ln vsi vh vdda vdds 0 sp 0 a bp 0 ib pwrstage
 .control
 set num_threads=1
-save pp pn vs cse vdda lp ln i(l1)
-tran 2n 13u 0 2n
+save pp pn vs vdda lp ln i(l1) i(vam)
+tran 2n 16u 0 2n
 let vpt = v(pp) - v(pn)
 * transfer
 meas tran v2_before find vpt at=2.05u
 meas tran v2_after find vpt at=3.6u
 meas tran il_peak max i(l1) from=2u to=4u
 meas tran t_zero when i(l1)=0 fall=1 td=3.2u
-let p_cs = v(vs) * v(cse) / 20m
+let p_cs = v(vs) * i(vam)
 meas tran e_cs integ p_cs from=3u to=4.9u
 let e_cp = 0.5 * 23n * (v2_before^2 - v2_after^2)
 let transfer_eff_pct = e_cs / e_cp * 100
@@ -52,6 +63,14 @@ meas tran lxp_max max v(lp) from=2u to=13u
 meas tran lx_min min v(lp) from=2u to=13u
 meas tran lxn_min min v(ln) from=2u to=13u
 meas tran pt_min min v(pn) from=2u to=13u
+meas tran lxp_ring max v(lp) from=13.1u to=16u
+meas tran lxp_ringm min v(lp) from=13.1u to=16u
+meas tran lxn_ring max v(ln) from=13.1u to=16u
+meas tran lxn_ringm min v(ln) from=13.1u to=16u
+let r1 = 0.5 * (abs(lxp_ring) + abs(lxp_ringm) + abs(abs(lxp_ring) - abs(lxp_ringm)))
+let r2 = 0.5 * (abs(lxn_ring) + abs(lxn_ringm) + abs(abs(lxn_ring) - abs(lxn_ringm)))
+let lx_ring_v = 0.5 * (r1 + r2 + abs(r1 - r2))
+echo "lx_ring_v = $&lx_ring_v"
 print transfer_eff_pct flip_eff e_cp e_cs
 .endc
 .end

@@ -1,9 +1,10 @@
 Design review of the architecture
 =================================
 
-The findings of the review of the architecture (DR-1 to DR-12) and of a second reading of the
-plan (R2-1 to R2-4), each with the fix that the design carries and the test or run in this
-project that covers it. "Runs" names a bench of signoff/himmel_flip.toml; where that bench does
+The findings of the review of the architecture (DR-1 to DR-12), of a second reading of the
+plan (R2-1 to R2-4), and of the second round after the first whole-circuit runs (DR-13 to
+DR-22), each with the fix that the design carries and the test or run in this project that
+covers it. "Runs" names a bench of signoff/himmel_flip.toml; where that bench does
 not run yet the row says so, and the row stands in signoff/pending.
 
 .. list-table::
@@ -100,6 +101,80 @@ not run yet the row says so, and the row stands in signoff/pending.
      - degrades margin
      - 120 pF HV MOS decap (25,800 um^2, over the plan's 15,000)
      - bench ``maxsel`` droop per edge; layout area when drawn
+   * - DR-13
+     - the sequencer as ~1,000 PSP transistors costs ~72 ms a time point and stops ngspice;
+       co-simulated through d_cosim it prints "time reversal" errors that void a run
+     - breaks CI and the main row
+     - in ``system`` the synthesised netlist runs as XSPICE gates (tools/netlist2xspice.py)
+       behind the kit's port cells on transistors; the host clock is a gated digital source;
+       the sequencer's energy per clock edge and leakage come from its transistors in the same
+       bench (benches/seq_energy.sp, run by benches/system.py)
+     - ``make seq-equivalence`` (XSPICE view against the RTL); ``system`` at five corners in
+       ``signoff run`` with CPU per corner (README); ``ctrl_power_uw`` says its parts
+   * - DR-14
+     - after each flip a B phase closed with no current to catch: ~2 uW lost and a 6.8 V ring
+       on LX that held ngspice at 5 ns steps
+     - breaks net power and CI time
+     - LX park (drv_n): both LX ground switches closed whenever A and both B phases are open;
+       no B phase after a flip (rtl/seq.sv); separate NMOS and PMOS drive on each B side
+     - bench ``pwrstage`` prints lx_ring_v after the flip into the park; ``system`` own row
+       lx_ring (at most 0.3 V)
+   * - DR-15
+     - no operating point; a ``uic`` start left PT's common mode near 2 V and PKDET fired on
+       V_H's decay (8 flips in the first half period)
+     - breaks start-up
+     - power-up from VDD = 0 with RST_N low and C_S charged (``uic``); SP, SN and the park
+       closed from the start (vddok); PKDET armed only after V_H has risen by its arming margin
+     - ``system`` starts from the ramp, own rows pt_reset and flips_per_half (every half period
+       from the release); bench ``pkdet`` rows pkdet_arm_margin, pkdet_no_arm_flat,
+       pkdet_no_arm_falling
+   * - DR-16
+     - the tracker's loop judged only in its reset state
+     - stability not shown
+     - the tracker bench runs each state in use, PKDET's upward tracking included
+     - bench ``tracker``: phase_margin_deg for every state; own row tracker_tracking_state
+       shows that state was reached
+   * - DR-17
+     - flip efficiency 0.728 at tt and 0.688 at ss_hot on the power stage alone; V_DDA droop
+       0.33 V on A's opening edge
+     - breaks a row at a corner
+     - the next step of the plan (loop resistance and V_DDA drive at the corners)
+     - flip_efficiency and vdda_margin at five corners in ``system``; open in signoff/pending
+   * - DR-18
+     - a reset mid-flip opened A on 24 mA with a 5 ns gap: LX past its rating
+     - breaks max_node_v in abuse
+     - the flip finishes its count on a reset (rtl/seq.sv); the park closes as soon as A is
+       sensed open (AOFF, two gates, drv_n)
+     - bench ``ls``, own row park_gap (0.1 to 1.5 ns) at every corner; the abuse runs over FW
+       and reset mid-flip are not built (signoff/pending)
+   * - DR-19
+     - at power-up the level shifters start at random and PSW_BP with the LX_N park can short
+       V_S
+     - breaks the circuit
+     - vddok holds A and both output PMOS open and SP, SN and the park closed until VDD is good,
+       and forces each level shifter into its reset state; the drivers' interlocks keep every
+       PMOS and NMOS pair on a node from closing together in any state
+     - bench ``powerup`` (every shifter started in its worst state, V_S 3.0 V): own rows
+       powerup_a_open, powerup_pmos_open, and ics_max_ma printed
+   * - DR-20
+     - at the end of B the output PMOS and the park NMOS overlapped ~2 ns
+     - breaks transfer efficiency
+     - a side's park closes only once its PMOS is sensed open (POFF, drv_p), ~2 ns later
+     - bench ``ls``, own row pmos_park_gap (1 to 5 ns) at every corner; transfer_eff_pct in
+       ``system``
+   * - DR-21
+     - the CPU budget of ``system`` closes only at the best measured rate
+     - breaks CI time
+     - one whole-circuit run a corner, with the model's comparison to come inside it; points a
+       microsecond measured by phase (doc/notes/system-cpu.md)
+     - ``system`` CPU per corner in the README; model_agreement stays pending (not built)
+   * - DR-22
+     - a pause in the vibration, or a V_H rise under the arming margin, stalls the circuit
+     - breaks the circuit after a pause
+     - PKDET armed once a half period after SYN's blanking (pkdet, rtl/seq.sv); the pause
+       timeout is not built
+     - bench ``pkdet`` arming rows; the abuse run with a 5 ms pause is not built
+       (signoff/pending)
    * - R2-1
      - a half period that ends without a transfer leaves the tracker unable to resume (V_PT
        near 2.5 V after a pause)

@@ -2,7 +2,7 @@
 # =============================================================================
 # netlist2xspice.py   synthesised sequencer as XSPICE gates, port cells on transistors
 # =============================================================================
-"""Usage: netlist2xspice.py NETLIST.json SOURCE.sv CELLS.spice VIEWS.spice OUT.spice [DIGITAL_PORT ...]
+"""Usage: netlist2xspice.py NETLIST.json SOURCE.sv CELLS.spice VIEWS.spice OUT.spice [dense=PORT,...] [DIGITAL_PORT ...]
 
 Writes the same subcircuit as netlist2spice.py, with the same ports. The kit
 cell on each port stays transistors, joined to the gates by a bridge; every
@@ -14,7 +14,9 @@ analog breakpoints MARKS after the edge. They drive nothing of the circuit.
 Without them the solver can take one step of ~100 ns across the driven block's
 whole response, and a step across a latch's regeneration makes the kit's MOS
 model diverge with no way back (ngspice restarts a failed step from the failed
-iterate).
+iterate). An output named in dense= (those into the power stage's level
+shifters and drivers, whose chains switch over ~8 ns) gets DENSE_MARKS instead:
+every 0.5 ns for 10 ns, then sparser to 32 ns.
 """
 
 import sys
@@ -23,6 +25,7 @@ from netlist2spice import Netlist, instance, pin_orders
 
 SUFFIX = "_xspice"
 MARKS = ("0.3n", "1n", "2n", "4n", "8n", "16n")
+DENSE_MARKS = tuple(f"{0.5 * k:g}n" for k in range(1, 21)) + ("12n", "16n", "24n", "32n")
 
 
 def port_cells(netlist, digital):
@@ -40,12 +43,14 @@ def port_cells(netlist, digital):
     return found
 
 
-def main(netlist_path, source_path, cells_path, views_path, out_path, *digital):
+def main(netlist_path, source_path, cells_path, views_path, out_path, *args):
+    dense = {port for arg in args if arg.startswith("dense=") for port in arg[6:].split(",") if port}
+    digital = [arg for arg in args if not arg.startswith("dense=")]
     netlist = Netlist(netlist_path, source_path)
     kit = pin_orders(cells_path)
     views = pin_orders(views_path)
     names = [port for port, _ in netlist.ports]
-    unknown = set(digital) - set(names)
+    unknown = (set(digital) | dense) - set(names)
     if unknown:
         raise SystemExit(f"netlist2xspice: no port {sorted(unknown)}")
     boundary = port_cells(netlist, set(digital))
@@ -58,6 +63,8 @@ def main(netlist_path, source_path, cells_path, views_path, out_path, *digital):
              ".model mark_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)"]
     lines += [f".model mark_{k} d_buffer(rise_delay={delay} fall_delay={delay} input_load=1f)"
               for k, delay in enumerate(MARKS)]
+    lines += [f".model dmark_{k} d_buffer(rise_delay={delay} fall_delay={delay} input_load=1f)"
+              for k, delay in enumerate(DENSE_MARKS)]
     constants = set()
     for index, (label, kind, connections) in enumerate(netlist.cells()):
         if label in boundary:
@@ -70,8 +77,9 @@ def main(netlist_path, source_path, cells_path, views_path, out_path, *digital):
             else:
                 lines.append(f"a{index} [{inner}] [{bridge}] port_out")
                 lines.append(f"x{index} {' '.join(instance(label, kind, {'A': bridge, 'X': port}, kit[kind]))} {kind}")
-                for k in range(len(MARKS)):
-                    lines.append(f"a{index}_m{k} {inner} {port}_m{k} mark_{k}")
+                kind_mark, count = ("dmark", len(DENSE_MARKS)) if port in dense else ("mark", len(MARKS))
+                for k in range(count):
+                    lines.append(f"a{index}_m{k} {inner} {port}_m{k} {kind_mark}_{k}")
                     lines.append(f"a{index}_b{k} [{port}_m{k}] [{port}_mark{k}] mark_out")
                     lines.append(f"r{index}_m{k} {port}_mark{k} VSS 1meg")
             continue

@@ -25,7 +25,8 @@ best figure.
  PT_P --+-- rppd - TG_A --+-- LX_P --[ L 220u ]-- LX_N --+-- TG_A - rppd --+-- PT_N
  (C_P   +- NSW_SN (to 0)  +- NSW_BP (to 0)               +- NSW_BN (to 0)  +- NSW_SP (to 0)
   23n)  |                 +- PSW_BN (to VS)              +- PSW_BP (to VS)
-        +- MAXSEL -> V_H -> V_DDA = max(V_H, VS) (120 pF decap) -> 5 level-shifting drivers
+        +- MAXSEL -> V_H -> V_DDA = max(V_H, VS) (120 pF decap) -> 5 level shifters, VDD-good,
+           interlocked drivers: A; each LX node's ground NMOS (its B or the park) and PMOS (its B)
  V_H --------- PKDET (level-shifting follower, tracker, comparator; V_DDA domain) -- PEAK --+
  V_H - VDIV (/8, MIM-compensated) - V_DIV - VMTH (track-and-hold, comparator) ---- XFER --+
  PT_P, PT_N - PNCMP ------------------------------------------------------------ PN -----+  SEQ
@@ -41,7 +42,9 @@ best figure.
 | ground switches | cells/nsw_lx.sch, cells/nsw_pt.sch | sg13_hv NMOS |
 | output switch | cells/psw.sch | sg13_hv PMOS, well at max(LX, VS) |
 | flip / energize switch | cells/tg.sch | sg13_hv TG with 5 ohm rppd |
-| driver | cells/ls_buf.sch | level shifter VDD to V_DDA, break-before-make |
+| level shifter | cells/lshift.sch | VDD to V_DDA, held in the reset state while VDD is not good |
+| VDD-good detector | cells/vddok.sch | V_DDA domain, OK above ~0.8 V of VDD |
+| drivers with interlocks | cells/drv_a.sch, cells/drv_n.sch, cells/drv_p.sch, cells/drv_s.sch | A; LX ground switch and park; output PMOS; PT ground switch |
 | selectors | cells/maxsel.sch, cells/decap.sch | V_H and V_DDA, decap |
 | power stage | spice/pwrstage.spice | composition |
 | divider | cells/vdiv.sch | rhigh string, MIM compensated |
