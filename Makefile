@@ -25,7 +25,8 @@ cells: $(CELLS:%=build/cells/%.spice)
 $(CELLS:%=build/cells/%.spice): $(wildcard cells/*.sch cells/*.sym) tools/netlist_cells.sh
 	sh tools/netlist_cells.sh build/cells
 
-seq: build/seq/seq.spice build/seq/seq_xspice.spice build/bench/seq_energy_clock.inc build/bench/stage_marks.inc
+seq: build/seq/seq.spice build/seq/seq_xspice.spice build/bench/seq_energy_clock.inc build/bench/stage_marks.inc \
+     build/bench/powerup_marks.inc
 
 $(LIB): $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(dir $@)
@@ -53,6 +54,11 @@ system: cells seq
 build/bench/stage_marks.inc: tools/edge_marks.py
 	mkdir -p build/bench
 	python3 tools/edge_marks.py vmk mk 0.5 40 2.1 3.1 4.085 5.0 5.1 12.1 > $@
+
+# time-step marks over the whole circuit's power-up, 20 ns apart from 2 us to 12 us (bench system)
+build/bench/powerup_marks.inc: tools/edge_marks.py
+	mkdir -p build/bench
+	python3 tools/edge_marks.py vpum pum 20 500 2 > $@
 
 # the sequencer's energy per clock edge and its leakage, on transistors (bench seq_energy)
 build/bench/seq_energy_clock.inc: tools/clock_pwl.py

@@ -1,11 +1,12 @@
 powerup bench: VDD rises from 0 with V_S at 3.0 V and every level shifter's latch in its worst state
-* C_S (10 uF, 20 mohm ESR) is charged to 3.0 V and V_DDA with it; VDD ramps from 0 to its corner
+* The storage node (10 uF with 20 mohm ESR beside a 3.0 V source through 1 ohm) holds V_S at
+* 3.0 V, and V_DDA follows it through the selector; VDD ramps from 0 to its corner
 * value between 1 us and 11 us, as the sequencer's outputs in reset (SP, SN high; A, BP, BN low)
 * follow it through kit buffers on VDD. Each level shifter's latch starts in the state that would
 * do harm if it reached the switches: A, BP and BN closed, SP and SN open. The VDD-good detector
 * must hold A and both output PMOS open and SP, SN and the park closed until VDD is up.
-* Figures: ics_max_ma      largest current from C_S (its ESR), from 50 ns on (the first 50 ns
-*                          release the bench's initial conditions)
+* Figures: ics_max_ma      largest current from the storage node into the stage's VS pin (VAM),
+*                          from 50 ns on (the first 50 ns release the bench's initial conditions)
 *          vdd_at_ok_v     VDD when OK rises (half of V_DDA)
 *          ag_max_v        highest gate voltage of A before OK (NMOS half)
 *          pgb_min_v       lowest gate of either output PMOS before OK, less V_DDA
@@ -20,24 +21,26 @@ RPP pp 0 100meg
 RPN pn 0 100meg
 L1 lp li 220u
 RL1 li ln 4.9 tc1=0.0039
+VAM vs vsi 0
 CS vs cse 10u
 RCS cse 0 20m
+VVS vsx 0 3.0
+RVS vsx vs 1
 IB ib 0 10n
 XBS sp vdds vdds 0 sg13g2_buf_2
 XBN sn vdds vdds 0 sg13g2_buf_2
 XBA a 0 vdds 0 sg13g2_buf_2
 XBB bp 0 vdds 0 sg13g2_buf_2
 XBC bn 0 vdds 0 sg13g2_buf_2
-XS pp pn lp ln vs vh vdda vdds 0 sp sn a bp bn ib pwrstage
-.ic v(pp)=0 v(pn)=0 v(lp)=0 v(ln)=0 v(vs)=3.0 v(vdda)=3.0 v(vh)=3.0
-+ v(xs.xla.x)=3.0 v(xs.xla.xb)=0 v(xs.xlbp.x)=3.0 v(xs.xlbp.xb)=0 v(xs.xlbn.x)=3.0 v(xs.xlbn.xb)=0
+XS pp pn lp ln vsi vh vdda vdds 0 sp sn a bp bn ib pwrstage
+.ic v(xs.xla.x)=3.0 v(xs.xla.xb)=0 v(xs.xlbp.x)=3.0 v(xs.xlbp.xb)=0 v(xs.xlbn.x)=3.0 v(xs.xlbn.xb)=0
 + v(xs.xlsp.x)=0 v(xs.xlsp.xb)=3.0 v(xs.xlsn.x)=0 v(xs.xlsn.xb)=3.0
 .nodeset v(xs.ok)=0 v(xs.xok.d)=3.0
 .control
 set num_threads=1
-save vs cse vdda vdds lp ln pp pn xs.ok xs.ag xs.ppg xs.png xs.npg xs.nng
+save vs i(vam) vdda vdds lp ln pp pn xs.ok xs.ag xs.ppg xs.png xs.npg xs.nng
 tran 1n 16u 0 1n
-let ics = abs(v(cse) / 20m)
+let ics = abs(i(vam))
 meas tran ics_max max ics from=50n to=16u
 let ics_max_ma = ics_max * 1e3
 meas tran t_ok when v(xs.ok)=1.5 rise=1

@@ -13,6 +13,11 @@
 .include ../rtl/sg13g2_xspice.spice
 .include ../build/seq/seq_xspice.spice
 .include host_clock.inc
+* time-step marks every 20 ns while VDD rises (2 us to 12 us), a source on a node of its own:
+* as VDD passes 0.4 to 0.7 V the trackers, comparators and the kit's port cells leave their
+* unpowered states, and a step of ~0.4 us across that stopped ngspice at ss_cold
+* (doc/notes/system-powerup-steps.md)
+.include ../build/bench/powerup_marks.inc
 
 .param voc  = 0.7
 .param fpt  = 130
@@ -78,7 +83,12 @@ xdut pt_p pt_n lx_p lx_n vs vdd 0 ibias clk clk_req rst_n
 
 .control
 set num_threads=1
-set xtrtol=7
+* ngspice sets trtol to 1 when XSPICE devices are present. 50 loosens the time-step control
+* of charge truncation alone (Newton keeps reltol=1e-4): a flip costs ~1,100 time points
+* instead of ~1,950 at 7, and the first two flips' efficiencies agree with trtol 7 to 0.05 %;
+* the comparison with a whole run at TMAX 0.2 us is not made yet (doc/notes/system-cpu.md).
+* reltol=1e-3 stopped at PKDET's first decision (same note).
+set xtrtol=50
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {vddok: VDD-good detector in the V_DDA domain (architecture, section 5, power-up).
-OK is high once VDD is above about 0.8 V (0.64 to 1.0 V over corners and V_DDA 1.5 to
-3.6 V); below that every driver is held safe (A and
+OK is high once VDD is above about 0.63 V (0.47 to 0.80 V over the corners and V_DDA 1.5
+to 3.6 V, under VDD's least 1.08 V with margin); below that every driver is held safe (A and
 the output PMOS open, SP, SN and the LX park closed), because a level shifter with no VDD
 input powers up at random. The sense NMOS has VDD on its gate and works against a long
 PMOS load; the load only conducts while VDD is good (the sense node then sits near 0), so
@@ -17,19 +17,19 @@ C {opin.sym} 0 80 0 0 {name=p_OKB lab=OKB}
 C {iopin.sym} 0 120 0 0 {name=p_VDDA lab=VDDA}
 C {ipin.sym} 0 160 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} 0 200 0 0 {name=p_VSS lab=VSS}
-T {sense: D falls once the NMOS (0.5 um / 10 um) sinks more than the load; that sets the
-threshold near 0.8 V at tt and V_DDA 2.5 V (subthreshold below it)} 500 40 0 0 0.3 0.3 {}
+T {sense: D falls once the NMOS (1 um / 4 um) sinks more than the load; that sets the
+threshold near 0.63 V at tt and V_DDA 2.5 V (subthreshold below it)} 500 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 180 0 0 {name=SN
 model=sg13_hv_nmos
 spiceprefix=X
-w=0.5u
-l=10u
+w=1u
+l=4u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 600 150 600 110 {lab=D}
 C {lab_pin.sym} 600 110 0 1 {name=l1 lab=D}

@@ -175,6 +175,9 @@ module seq (
         end
       end
 
+      // The count (and with it CH1, CH2, REF2) moves one clock before SYN
+      // rises, so the generator's clear (SYN and CH1, SYN and CH2) never sees
+      // SYN next to a select that is about to change.
       SETTLE: begin
         if (!rst_s) begin
           state <= RESET;
@@ -182,14 +185,15 @@ module seq (
         end else if (tmr == SETTLE_CLOCKS) begin
           state <= SYNC;
           tmr   <= 6'd0;
+        end else if (tmr == SETTLE_CLOCKS - 6'd1) begin
+          count <= count + 3'd1;
         end
       end
 
       SYNC: begin
-        count     <= count + 3'd1;
         xfer_seen <= 1'b0;
         pol       <= pn_s;
-        if (count == 3'd1) run_en <= 1'b1;
+        if (count == 3'd2) run_en <= 1'b1;
         if (rst_s) state <= BLANK;
         else       state <= RESET;
         tmr   <= 6'd0;

@@ -43,6 +43,17 @@ module seq_cases;
 
   always @(posedge syn) half = 0;
 
+  // the generator clears C1 on SYN and CH1 (C2 on SYN and CH2), so the selects
+  // that SYN starts must already stand while SYN is high: their values from SYN's
+  // rise must be those of the half period that follows it
+  int select_moves_in_syn = 0;
+  always @(posedge syn) begin
+    logic c1, c2, r2;
+    #1 c1 = ch1; c2 = ch2; r2 = ref2;
+    wait (!syn); #300;
+    if (!clr && (ch1 !== c1 || ch2 !== c2 || ref2 !== r2)) select_moves_in_syn++;
+  end
+
   // event counters
   int b_count = 0, req_count = 0, flip_count = 0;
   always @(posedge bp or posedge bn) b_count++;
@@ -134,6 +145,9 @@ module seq_cases;
           $sformatf("PT grounded %0.1f ns after A opened", t_ground - a_fall));
     #2000 rst_n = 1;
     wait (!trk);
+
+    check("selects_still_during_syn", select_moves_in_syn == 0,
+          $sformatf("CH1, CH2 or REF2 differed %0d times between SYN and the half period after it", select_moves_in_syn));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

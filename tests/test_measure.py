@@ -256,6 +256,13 @@ def test_terminal_during_reset():
     assert abs(figures(table)["pt_reset_max_v"] - 0.3) < 1e-12
 
 
+def test_terminal_at_the_start_is_left_out():
+    table = run()
+    t = table["time"]
+    table["pt_p"][np.argmin(np.abs(t - 0.2e-6))] = 0.9
+    assert figures(table)["pt_reset_max_v"] < 0.1
+
+
 def test_short_run_fails():
     table = run()
     keep = table["time"] < TREL + 4 * T

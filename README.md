@@ -11,13 +11,17 @@ period after each flip, so that the transducer voltage is held at its optimum (r
 Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE Transactions
 on Power Electronics 41(4), 2025, sections II to V).
 
-**Status: first cut of every block on transistors; the whole circuit gives no figure yet.**
-The blocks run alone in their benches. In `signoff run` the whole-circuit bench had not
-finished after its 15 minutes at tt and ss_hot, stopped with 'timestep too small' within 1 us
-at ff_cold and ff_hot, and lost its operating point at ss_cold; the sequencer's standard-cell
-netlist alone stops ngspice, and the cost of a run is far above the plan (doc/notes/). The
-last `signoff run` ended SIGNOFF OPEN. Every row not met stands in signoff/pending with its
-best figure.
+**Status: every block on transistors, the whole circuit runs from power-up at tt to its third
+half period; no row of the whole circuit is measured yet.** The sequencer runs in the
+whole-circuit bench as XSPICE gates of its synthesised netlist behind the kit's port cells on
+transistors, the LX nodes are parked between switch phases, and a VDD-good detector holds the
+drivers safe while VDD rises. At tt the circuit powers up with PT grounded, flips twice at the
+first two peaks and parks the inductor after each flip, and then stops ngspice with 'timestep
+too small' at 9.78 ms, where V_H first passes V_S and the V_DDA selector's latch flips
+(doc/notes/system-maxsel-stop.md). A whole run would need about an hour of CPU a corner against
+the architecture's 20 minutes (doc/notes/system-cpu.md); in `signoff run` the bench stops at
+that 20-minute budget. Every row not met stands in signoff/pending with its best figure, and
+`signoff run` ends SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -43,7 +47,7 @@ best figure.
 | output switch | cells/psw.sch | sg13_hv PMOS, well at max(LX, VS) |
 | flip / energize switch | cells/tg.sch | sg13_hv TG with 5 ohm rppd |
 | level shifter | cells/lshift.sch | VDD to V_DDA, held in the reset state while VDD is not good |
-| VDD-good detector | cells/vddok.sch | V_DDA domain, OK above ~0.8 V of VDD |
+| VDD-good detector | cells/vddok.sch | V_DDA domain, OK above ~0.63 V of VDD (0.47 to 0.80 V over corners) |
 | drivers with interlocks | cells/drv_a.sch, cells/drv_n.sch, cells/drv_p.sch, cells/drv_s.sch | A; LX ground switch and park; output PMOS; PT ground switch |
 | selectors | cells/maxsel.sch, cells/decap.sch | V_H and V_DDA, decap |
 | power stage | spice/pwrstage.spice | composition |
@@ -59,33 +63,44 @@ best figure.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet): rows marked `signoff run` come
-from the last whole `signoff run signoff/himmel_flip.toml`, the others from `signoff sim
-signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while designing. Rows of the specification that have no figure yet are in signoff/pending.
+All figures are from the schematic (no block is drawn yet). Rows marked `signoff run` come from
+the whole `signoff run signoff/himmel_flip.toml`; "sim" rows from `signoff sim
+signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while designing; rows
+marked "outside CI" from the whole-circuit deck run by hand at tt (the bench's deck with its
+points streamed to a raw file, doc/notes/system-cpu.md). Rows of the specification that have no
+figure yet are in signoff/pending.
 
-| figure | bench | value | limit |
+| figure | bench, run | value | limit |
 |---|---|---|---|
-| DCDC_EN duty, generator alone, each half period | htgen, five corners | 49.1 to 50.0 % | 47 to 53 % (on the whole circuit) |
+| DCDC_EN duty, generator alone, each half period | htgen, five corners, sim | 49.1 to 50.0 % | 47 to 53 % (on the whole circuit) |
 | DCDC_EN duty, generator alone, 30 mismatch samples | htgen, tt, `signoff run` | 47.9 to 50.8 % | 44 to 56 % |
-| tracker phase margin, both loads | tracker, five corners, `signoff run` | 82.1 to 83.9 deg | >= 45 deg |
-| PKDET trip referred to V_PT | pkdet, five corners, `signoff run` | 0.40 to 1.52 mV | <= 3 mV (own row) |
-| TG R_on at 0.3 / 1.35 / 2.4 V; loop R | tg, tt | 0.36 / 1.12 / 2.48 ohm; 17.2 ohm | loop 16.0 to 21.8 ohm |
-| driver delay; break-before-make gap | ls, tt | 6.3 ns; 3.3 ns | <= 20 ns; 1 to 5 ns |
-| flip efficiency, power stage alone | pwrstage, tt / ss_hot | 0.728 / 0.688 (ss_hot with the earlier selector) | >= 0.70 |
-| transfer efficiency, power stage alone | pwrstage, tt / ss_hot | 89.8 / 88.9 % (ss_hot with the earlier selector) | >= 85 % |
-| V_DDA droop, worst edge; margin, fast ramp / 130 Hz | maxsel, tt | 0.329 V; -0.090 / -0.034 V | <= 0.2 V; >= -0.1 V |
-| ZCD delay; offset | zcd, tt / ss_cold | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
-| divider ratio; settling to 0.5 mV | vdiv, tt | 0.1250; 0.99 us | |
-| sequencer, directed cases of the review (RTL) | tb/seq_cases.sv in Icarus | 8 of 8 pass | |
-| sequencer on transistors: 100 us clocked slice, CPU | seq_slice, tt / ss_cold (run outside CI) | 3,480 / 3,858 s | |
-| sequencer supply current, clocked / clock stopped | seq_slice, tt | 1.81 uA / 23.1 nA | leakage <= 50 nA |
-| whole circuit: net power, duty, flips, transfers | system, five corners | no figure: see Status | signoff/pending |
-| CPU of system per corner | system | more than 15 minutes at tt and ss_hot (capped) | |
+| PKDET trip referred to V_PT | pkdet, five corners, sim | 0.59 to 2.07 mV | <= 3 mV (own row) |
+| PKDET arming margin | pkdet, five corners, sim | 26.2 to 35.2 mV | 15 to 50 mV (own row) |
+| tracker phase margin: lock, upward tracking, VMTH | tracker, five corners, sim | 75.6 to 79.9, 87.0 to 89.1, 86.7 to 86.9 deg | >= 45 deg |
+| A open to the LX park closed (end of a flip) | ls, five corners, sim | 0.33 (ff_cold) to 0.62 ns (ss_hot) | 0.1 to 1.5 ns (own row) |
+| output PMOS open to its node's park closing | ls, five corners, sim | 1.77 to 2.74 ns | 1 to 5 ns (own row) |
+| A open to a B phase's NMOS / PMOS closing | ls, five corners, sim | 2.22 to 3.59 / 2.43 to 3.91 ns | 1 to 5 ns (own rows) |
+| sequencer edge to A's gates, slowest edge | ls, five corners, sim | 3.05 to 4.84 ns | <= 20 ns |
+| power-up, every shifter started worst: A's gate; PMOS gates less V_DDA | powerup, five corners, sim | <= 15 nV; >= -1.1 uV | <= 0.5 V; >= -0.5 V (own rows) |
+| power-up: largest current from V_S (3.0 V); VDD on its ramp when OK rises | powerup, same runs | 62 to 108 uA; 0.86 to 0.97 V | |
+| flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
+| transfer efficiency, power stage alone | pwrstage, tt, sim | 89.97 % | >= 85 % |
+| LX after the flip into the park | pwrstage, tt, sim | 1.5 mV | <= 0.3 V (own row, whole circuit) |
+| whole circuit: the two start-up flips | system, tt, outside CI | 0.7435, 0.7326 | >= 0.70 |
+| whole circuit: transfer efficiency, first nine transfers | system, tt, outside CI, earlier select timing | 87.5 to 88.4 % | >= 85 % |
+| whole circuit: LX in the park; V_DDA margin (to 9.78 ms) | system, tt, outside CI | 2.5 mV; -0.138 V | <= 0.3 V; >= -0.1 V |
+| V_DDA droop, worst edge; margin, fast ramp / 130 Hz | maxsel, tt, sim | 0.329 V; -0.090 / -0.034 V | <= 0.2 V; >= -0.1 V |
+| ZCD delay; offset | zcd, tt / ss_cold, sim | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
+| sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
+| sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |
+| CPU of system, tt | system, outside CI | ~1 hour estimated (14,400 points a half period, ~32 ms a point); stops at 9.78 ms | <= 20 minutes |
+| CPU of system, other corners | system | not run past the power-up | <= 20 minutes |
 
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine (`signoff help`). It is the project's
-  sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+  sign-off: its last line is the verdict (SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR), and
+  only **SIGNOFF PASS** is signed off.
 - ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, GNU make, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Commands
@@ -93,12 +108,15 @@ signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while de
     make system     # the main job: the whole-circuit bench at tt, printing its figures
     make check      # the tests: pytest, then signoff run on each configuration in signoff/
 
-`make` alone netlists the leaf cells (xschem) and builds the sequencer's netlist (Yosys, then
-tools/netlist2spice.py, a generator: build/seq/seq.spice is its output and is not committed).
-The schematics in cells/ are the source of every leaf. tests/test_seq_cases.py runs the sequencer's
-directed cases in Icarus (tb/seq_cases.sv); `make seq-slice` runs the sequencer alone on
-transistors (about an hour of CPU). CI runs `.ci/run`, which installs what the tests use and then
-runs `make check`.
+`make` alone netlists the leaf cells (xschem) and builds the sequencer's netlists (Yosys, then
+two generators whose outputs are not committed: tools/netlist2spice.py writes the kit's cells on
+transistors, build/seq/seq.spice, and tools/netlist2xspice.py the same netlist as XSPICE gates
+behind the kit's port cells, build/seq/seq_xspice.spice, for the whole-circuit run), and the
+benches' time-step marks (tools/edge_marks.py into build/bench/). The schematics in cells/ are
+the source of every leaf. `make seq-equivalence` checks the XSPICE view against the RTL;
+tests/test_seq_cases.py runs the sequencer's directed cases in Icarus (tb/seq_cases.sv);
+`make seq-slice` runs the sequencer alone on transistors (about an hour of CPU). CI runs
+`.ci/run`, which installs what the tests use and then runs `make check`.
 
 ## Files
 

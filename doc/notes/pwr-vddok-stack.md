@@ -11,6 +11,5 @@ tens to hundreds of volts off, and PSP compiled by OpenVAF has no voltage limiti
 
 **Fix:** one 0.3 um / 500 um device (drawn as a meander) and one 0.3 um / 250 um device for
 the hysteresis, with no inner nodes; the sense NMOS went from 0.3 um / 16 um to 0.5 um / 10 um
-to keep the threshold inside VDD's range: 0.80 V at tt and V_DDA 2.5 V, 0.64 to 1.00 V over
-the corners at V_DDA 1.5 to 3.6 V (DC sweeps of the cell alone, schematic), load ~31 nA at
-2.5 V while VDD is up.
+to keep the threshold inside VDD's range (0.80 V at tt and V_DDA 2.5 V; later 1 um / 4 um,
+pwr-vddok-threshold.md), load ~31 nA at 2.5 V while VDD is up.

@@ -1,36 +1,47 @@
-# Whole-circuit run: the CPU budget of the architecture does not hold
+# Whole-circuit run: where the time points go, and the CPU budget
 
-**Seen:** the architecture (section 6, DR-11) budgets `system` at <= 10 minutes a corner on one
-thread: 6 cycles (46 ms), ~2,500 devices, the clock only on request. Measured here:
-- the sequencer alone (1,000 PSP transistors): ~75 ms a time point (16 us per device
-  evaluation, 4.7 Newton iterations a point; seq-ngspice-convergence.md);
-- the power stage's own benches: ~95 s for its pwrstage bench, ~7 minutes for 212 us of the
-  maxsel bench with the whole stage switching.
+All runs here are the deck of bench `system` at tt on one thread (ngspice 45, `set
+num_threads=1`), run outside signoff with its time points streamed to a raw file, so that
+the accepted points a microsecond could be read by phase. "Points" are accepted time points.
 
-**Estimate for `system`:** ~2,000 devices at ~16 us an evaluation and ~4 iterations is ~0.13 s
-a time point. Phase 1 at TMAX 1 us is >= 46,000 points (~1.7 h); each clocked microsecond
-needs ~160 points (4 MHz, ~40 points a cycle). With 16 us of blanking after every transfer
-and flip (~80 us clocked a half period, ~1 ms in all) that adds ~160,000 points (~6 h).
+## Before this step (first cut)
 
-**Cause:** PSP evaluations, not the node count, set the time; the sequencer's blanking, not
-its switching, sets the number of clocked points.
+- The sequencer as ~1,000 PSP transistors: ~72 ms a time point, ~96 points a clock period
+  (bench seq_slice: 3,480 s of CPU for 100 us at tt, 3,858 s at ss_cold).
+- With the sequencer as XSPICE gates and the catch after each flip: a 6.8 V ring on LX held
+  the step at 5 to 6 ns for hundreds of microseconds (150 to 190 points a microsecond).
 
-**Fix (planned, not done):** the blanking and the wait for V_DIV made clock-free or shorter
-where the review's cases allow; TMAX raised in phase 1 where the trackers' accuracy allows it;
-the whole-circuit run split by corner across cores. Until `system` runs at all, its rows stay
-pending (signoff/pending).
+## With the LX park, the XSPICE sequencer and the power-up start (reltol 1e-4, gear)
 
-**Measured (tt, the committed netlist, one thread, outside CI):** the operating point failed
-(gmin and source stepping) and the transient operating point took ~5 minutes; the transient
-then ran 14.4 us of the reset phase in ~14 minutes (7,533 time points, 77,948 iterations,
-about 10 a point) and stopped with 'timestep too small' at node pt_n, while both transducer
-terminals were grounded and the clock ran for the reset.
+| phase | TMAX 1 us, trtol 7 | TMAX 1 us, trtol 50 | TMAX 2 us, trtol 50 |
+|---|---|---|---|
+| power-up and reset, first 0.1 ms | 1,797 | 1,313 | 1,275 |
+| quiet build-up, 0.1 to 3.9 ms | 3,999 (1.05 a us) | 3,819 | 1,922 (0.51 a us) |
+| flip with its blanking (50 us) | 1,948 | 1,120 | 1,112 |
+| transfer with its blanking (40 us) | 1,830 | not reached | 996 |
+| cost of a point | ~32 ms | ~30 ms | ~30 ms |
 
-**Measured on the sequencer alone (bench seq_slice, 100 us, 200 ps clock edges, one thread; the
-deck as run had the same clock corners written inline, now made by tools/clock_pwl.py;
-outside CI):** tt 3,480 s of CPU (48,416 time points, 173,567 iterations, ~72 ms a point, ~96
-accepted points a clock period), ss_cold 3,858 s. At that rate the ~240 us of clocking that
-`system` needs would cost ~2.3 h for the sequencer alone: the plan's budget for `system` (10
-minutes a corner) is out of reach with a transistor-level sequencer and must be revisited.
-Supply current of the sequencer in that run: clocked in IDLE 1.81 uA (tt) and 1.39 uA
-(ss_cold); clock stopped (leakage) 23.1 nA (tt) and 1.5 nA (ss_cold).
+What holds the step down in each phase:
+- quiet build-up: TMAX alone (exactly 1.00 or 0.50 points a microsecond; no node moves
+  faster). The LX park removed the ring: LX_P and LX_N sit within 2 mV of ground.
+- a transfer (trtol 7): ~470 points within 8 ns of A closing, ~620 around A opening and B
+  closing, ~400 around B's end. At A's closing the flip switch connects C_P (at V_PT) to the
+  parked LX nodes: LX_P rises from 0 to V_PT in ~4 ns while C_P gives up to 37 mA, and the
+  step falls to 10 to 20 ps. During B the armed ZCD's comparators near their threshold hold
+  the step near 3 ns (~290 points over 0.85 us at trtol 50).
+- a flip: the same edges of A, and the blanking's clocked logic (no analog point of its own).
+
+A whole half period at trtol 7 with five transfers and a flip came to 14,400 points; at
+~10,000 points of events a half period the six cycles are ~120,000 points, ~60 minutes of CPU.
+The truncation tolerance trtol (`set xtrtol`, which ngspice otherwise sets to 1 with XSPICE
+devices present) governs those edge steps alone, and 50 cut a flip from 1,948 to 1,120
+points. The flip efficiencies of the first two flips agree to 0.05 % between trtol 7 and 50
+(0.7431 and 0.7323 against 0.7435 and 0.7326, same deck, an earlier sequencer RTL).
+
+## Settings that stopped
+
+- reltol 1e-3 (TMAX 1 us or 2 us): 'timestep too small' at 1.698 ms, where PKDET's tracker
+  output rose into the comparator's threshold (0.12 V a 2 us step); at reltol 1e-4 the same
+  decision passed at TMAX 1 and 2 us. The Newton tolerance, not the step, decides it.
+- TMAX 2 us and TMAX 1 us at trtol 50: 'timestep too small' at 9.78 ms, the half-time
+  generator's decision (the ramp 4 mV under the hold), the first half period with DCDC_EN.
