@@ -53,7 +53,7 @@ system: cells seq
 # time-step marks after the logic edges of benches ls and pwrstage (tools/edge_marks.py)
 build/bench/stage_marks.inc: tools/edge_marks.py
 	mkdir -p build/bench
-	python3 tools/edge_marks.py vmk mk 0.5 40 2.1 3.1 4.085 5.0 5.1 12.1 > $@
+	python3 tools/edge_marks.py vmk mk 0.25 80 2.1 3.1 4.085 5.0 5.1 12.1 > $@
 
 # time-step marks over the whole circuit's power-up, 20 ns apart from 2 us to 12 us (bench system)
 build/bench/powerup_marks.inc: tools/edge_marks.py

@@ -19,6 +19,13 @@ ls bench: switch order and gaps of the power stage's drivers, one transfer and o
 .include ../build/bench/stage_marks.inc
 VDDS vdds 0 {vdd}
 CP pp pn 23n
+* the transducer's terminals to ground: ~5 pF of pad, package and board each, and 100 Mohm of
+* board leakage; without them PT's common mode rests on junction leakage alone while SP and
+* SN are open, and Newton lost it at a flip's first edge (doc/notes/pwr-driver-convergence.md)
+CPPG pp 0 5p
+CPNG pn 0 5p
+RPPG pp 0 100meg
+RPNG pn 0 100meg
 L1 lp li 220u
 RL1 li ln 4.9 tc1=0.0039
 VAM vsi vs 0

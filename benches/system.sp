@@ -31,6 +31,12 @@ vm_pt ipt_o pt_p 0
 vm_cp pt_p cp_t 0
 cp    cp_t pt_n {cpt}
 rpt   pt_p pt_n 10g
+* the terminals to ground: ~5 pF of pad, package and board each, and 100 Mohm of board leakage
+* (PT's common mode has no other path while SP and SN are open, as in a flip)
+cptp  pt_p 0 5p
+cptn  pt_n 0 5p
+rptp  pt_p 0 100meg
+rptn  pt_n 0 100meg
 
 * ---- inductor (external part): 4.89 ohm at 25 C, +0.39 %/K, 5 pF winding ----
 l1 lx_p l_m 220u

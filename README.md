@@ -19,8 +19,8 @@ drivers safe while VDD rises. At tt the circuit powers up with PT grounded, flip
 first two peaks and parks the inductor after each flip, and then stops ngspice with 'timestep
 too small' at 9.78 ms, where V_H first passes V_S and the V_DDA selector's latch flips
 (doc/notes/system-maxsel-stop.md). A whole run would need about an hour of CPU a corner against
-the architecture's 20 minutes (doc/notes/system-cpu.md); in `signoff run` the bench stops at
-that 20-minute budget. Every row not met stands in signoff/pending with its best figure, and
+the architecture's 20 minutes (doc/notes/system-cpu.md); in `signoff run` each corner's run
+stops with 'timestep too small' or at that 20-minute budget, before any figure. Every row not met stands in signoff/pending with its best figure, and
 `signoff run` ends SIGNOFF OPEN.
 
 ## Block diagram
@@ -77,15 +77,15 @@ figure yet are in signoff/pending.
 | PKDET trip referred to V_PT | pkdet, five corners, sim | 0.59 to 2.07 mV | <= 3 mV (own row) |
 | PKDET arming margin | pkdet, five corners, sim | 26.2 to 35.2 mV | 15 to 50 mV (own row) |
 | tracker phase margin: lock, upward tracking, VMTH | tracker, five corners, sim | 75.6 to 79.9, 87.0 to 89.1, 86.7 to 86.9 deg | >= 45 deg |
-| A open to the LX park closed (end of a flip) | ls, five corners, sim | 0.33 (ff_cold) to 0.62 ns (ss_hot) | 0.1 to 1.5 ns (own row) |
+| A open to the LX park closed (end of a flip) | ls, five corners, sim | 0.38 (ff_cold) to 0.66 ns (ss_hot) | 0.1 to 1.5 ns (own row) |
 | output PMOS open to its node's park closing | ls, five corners, sim | 1.77 to 2.74 ns | 1 to 5 ns (own row) |
-| A open to a B phase's NMOS / PMOS closing | ls, five corners, sim | 2.22 to 3.59 / 2.43 to 3.91 ns | 1 to 5 ns (own rows) |
-| sequencer edge to A's gates, slowest edge | ls, five corners, sim | 3.05 to 4.84 ns | <= 20 ns |
+| A open to a B phase's NMOS / PMOS closing | ls, five corners, sim | 2.27 to 3.61 / 2.48 to 3.93 ns | 1 to 5 ns (own rows) |
+| sequencer edge to A's gates, slowest edge | ls, five corners, sim | 3.00 to 4.81 ns | <= 20 ns |
 | power-up, every shifter started worst: A's gate; PMOS gates less V_DDA | powerup, five corners, sim | <= 15 nV; >= -1.1 uV | <= 0.5 V; >= -0.5 V (own rows) |
 | power-up: largest current from V_S (3.0 V); VDD on its ramp when OK rises | powerup, same runs | 62 to 108 uA; 0.86 to 0.97 V | |
 | flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
-| transfer efficiency, power stage alone | pwrstage, tt, sim | 89.97 % | >= 85 % |
-| LX after the flip into the park | pwrstage, tt, sim | 1.5 mV | <= 0.3 V (own row, whole circuit) |
+| transfer efficiency, power stage alone | pwrstage, tt, sim | 90.0 % | >= 85 % |
+| LX after the flip into the park | pwrstage, tt, sim | 1.7 mV | <= 0.3 V (own row, whole circuit) |
 | whole circuit: the two start-up flips | system, tt, outside CI | 0.7435, 0.7326 | >= 0.70 |
 | whole circuit: transfer efficiency, first nine transfers | system, tt, outside CI, earlier select timing | 87.5 to 88.4 % | >= 85 % |
 | whole circuit: LX in the park; V_DDA margin (to 9.78 ms) | system, tt, outside CI | 2.5 mV; -0.138 V | <= 0.3 V; >= -0.1 V |

@@ -19,3 +19,15 @@ switch; the same run then passed at tt (park gap 0.46 ns against 0.46 ns with th
 build). In the whole-circuit run the sequencer's XSPICE view does the same after each edge of
 SP, SN, A, BP and BN (every 0.5 ns for 10 ns, then 12, 16, 24, 32 ns; tools/netlist2xspice.py).
 No tolerance was changed.
+
+**Seen again:** `signoff run` in CI, bench ls at ff_hot (after the VDD-good detector's sense
+NMOS was resized, which does not switch in this bench): 'timestep too small' 3.5 ns into the
+flip's first edge, at the inner node of PT_N's series rppd. With marks every 0.25 ns it
+stopped 1.7 ns after SP opened instead.
+
+**Cause:** with SP and SN both open, PT's common mode had no DC path in the bench but junction
+leakage (C_P floats between the two terminals), so Newton had almost nothing to hold it by.
+
+**Fix:** the benches give each PT terminal what a board gives it, 5 pF and 100 Mohm to ground
+(ls, pwrstage and system); marks every 0.25 ns for 20 ns after each edge. Bench ls then ran at
+ff_hot (park gap 0.51 ns).

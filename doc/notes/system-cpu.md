@@ -45,3 +45,10 @@ points. The flip efficiencies of the first two flips agree to 0.05 % between trt
   decision passed at TMAX 1 and 2 us. The Newton tolerance, not the step, decides it.
 - TMAX 2 us and TMAX 1 us at trtol 50: 'timestep too small' at 9.78 ms, the half-time
   generator's decision (the ramp 4 mV under the hold), the first half period with DCDC_EN.
+
+## In CI
+
+The last `signoff run` before the bench's PT loads to ground were added ran all five corners
+and the stretch point side by side on two cores: at tt ngspice spent 604 s of analysis to
+reach 9.78 ms (15,160 rows of output, ~40 ms a point with the cores shared) before the stop
+of system-maxsel-stop.md.
