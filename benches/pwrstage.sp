@@ -14,36 +14,9 @@ pwrstage bench: one energize plus BP transfer into VS, then one flip of C_P thro
 *   |LX_N| from 1 us after A opens to the end (16 us).
 * Logic from kit buffers fed by PWL sources with 5 ns edges; the bias block's 10 nA sink on IB.
 .include ../spice/pwrstage.spice
-* time-step marks, 0.5 ns apart for 20 ns from each logic edge (a source on a node of its own)
+* time-step marks, 0.25 ns apart for 20 ns from each logic edge (a source on a node of its own)
 .include ../build/bench/stage_marks.inc
-VDDS vdds 0 {vdd}
-CP pp pn 23n
-* the transducer's terminals to ground: ~5 pF of pad, package and board each, and 100 Mohm of
-* board leakage; without them PT's common mode rests on junction leakage alone while SP and
-* SN are open, and Newton lost it at a flip's first edge (doc/notes/pwr-driver-convergence.md)
-CPPG pp 0 5p
-CPNG pn 0 5p
-RPPG pp 0 100meg
-RPNG pn 0 100meg
-L1 lp li 220u
-RL1 li ln 4.9 tc1=0.0039
-VAM vsi vs 0
-CS vs cse 10u
-RCS cse 0 20m
-VVS vsx 0 {vs}
-RVS vsx vs 1
-* C_P charged to ~2.7 V by a current pulse across it (as the transducer charges it), with PT_N
-* held by SP; a start from the bench's own operating point (none converges with C_P or C_S
-* floating at a set voltage)
-IPT pn pp PWL(0 0 0.1u 0 0.15u 62.1m 1.1u 62.1m 1.15u 0)
-IB ib 0 10n
-VSP spi 0 PWL(0 {vdd} 5u {vdd} 5.005u 0)
-VA ai 0 PWL(0 0 2.1u 0 2.105u {vdd} 3.1u {vdd} 3.105u 0 5.1u 0 5.105u {vdd} 12.1u {vdd} 12.105u 0)
-VB bi 0 PWL(0 0 3.1u 0 3.105u {vdd} 4.085u {vdd} 4.09u 0)
-XBS sp spi vdds 0 sg13g2_buf_2
-XBA a ai vdds 0 sg13g2_buf_2
-XBB bp bi vdds 0 sg13g2_buf_2
-XS pp pn lp ln vsi vh vdda vdds 0 sp 0 a bp 0 ib pwrstage
+.include stage_harness.inc
 .control
 set num_threads=1
 save pp pn vs vdda lp ln i(l1) i(vam)
