@@ -31,3 +31,5 @@ leakage (C_P floats between the two terminals), so Newton had almost nothing to 
 **Fix:** the benches give each PT terminal what a board gives it, 5 pF and 100 Mohm to ground
 (ls, pwrstage and system); marks every 0.25 ns for 20 ns after each edge. Bench ls then ran at
 ff_hot (park gap 0.51 ns).
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

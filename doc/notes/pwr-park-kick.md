@@ -17,3 +17,5 @@ delayed ~1.5 ns in drv_a; the output PMOS waits for AOFFD as well. Both B switch
 together ~3 ns after A opens (bench ls, tt: 2.90 and 3.16 ns), after the inductor's current
 has begun to swing both nodes; the park after a flip still closes 0.48 ns after A opens.
 Bench pwrstage, tt: LX_N's least -0.39 V, transfer 89.97 %, flip 0.7345.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

@@ -18,3 +18,5 @@ safe state no longer rests on the drivers alone. System, tt: the first 30 us (po
 the reset's start) ran in 1,327 time points; bench powerup, tt: A's gate at most 13 nV and
 the output PMOS gates within 1 uV of V_DDA while VDD rose, with every shifter started in its
 worst state.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

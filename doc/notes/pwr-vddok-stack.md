@@ -13,3 +13,5 @@ tens to hundreds of volts off, and PSP compiled by OpenVAF has no voltage limiti
 the hysteresis, with no inner nodes; the sense NMOS went from 0.3 um / 16 um to 0.5 um / 10 um
 to keep the threshold inside VDD's range (0.80 V at tt and V_DDA 2.5 V; later 1 um / 4 um,
 pwr-vddok-threshold.md), load ~31 nA at 2.5 V while VDD is up.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

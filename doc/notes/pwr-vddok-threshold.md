@@ -14,3 +14,5 @@ load's pull-up, near the next inverter's threshold, and OK's weak pull-up could 
 0.80 V over the five corners and V_DDA 1.5 to 3.6 V (DC sweeps), at least 0.28 V under VDD's
 least. The level shifters are held in their reset states until OK, and the sequencer is in
 reset until RST_N, so nothing asks a shifter to flip at the lower VDD.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

@@ -17,3 +17,6 @@ the coming half period stand for the whole SYN pulse and never change next to it
 starts at count 2 (the same SYN2). A new directed case, selects_still_during_syn, compares the
 selects read during SYN with those of the half period after it: it fails on the earlier RTL
 (3 mismatches) and passes on the new one.
+
+The circuit figures in this note come from the whole-circuit run it names, on the schematic (no
+block is drawn yet); the directed cases run on the RTL in Icarus.

@@ -52,3 +52,5 @@ The last `signoff run` before the bench's PT loads to ground were added ran all 
 and the stretch point side by side on two cores: at tt ngspice spent 604 s of analysis to
 reach 9.78 ms (15,160 rows of output, ~40 ms a point with the cores shared) before the stop
 of system-maxsel-stop.md.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

@@ -20,3 +20,5 @@ V_PT under 2.3 V, so this crossing never happened in a whole-circuit run.
 switches partly on while V_H and V_S are within tens of mV (a hand-over with no latch), or
 time-step marks started by a probe of the comparator's slow node. The whole-circuit rows
 stay pending (signoff/pending), with the figures that the runs reached.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

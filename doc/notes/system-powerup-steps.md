@@ -15,3 +15,5 @@ limiting and ngspice restarts a failed step from the failed iterate.
 (tools/edge_marks.py, build/bench/powerup_marks.inc) has a corner every 20 ns from 2 us to
 12 us. A first try with corners every 10 ns over 0 to 15 us passed the first 30 us at
 ss_cold in 7,301 time points (2 min 42 s), against 768 points at tt without marks.
+
+All figures in this note come from the runs it names, on the schematic (no block is drawn yet).
