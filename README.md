@@ -94,7 +94,7 @@ figure yet are in signoff/pending.
 | sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
 | sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |
 | CPU of system, tt | system, outside CI | ~1 hour estimated (14,400 points a half period, ~32 ms a point); stops at 9.78 ms | <= 20 minutes |
-| CPU of system, other corners | system | not run past the power-up | <= 20 minutes |
+| CPU of system in `signoff run` (all corners side by side on two cores) | system, CI run of commit 1bf5e48 | analysis time to the stop: tt 664 s (9.77 ms), ss_cold 683 s (9.82 ms), ff_hot 544 s (7.83 ms); ff_cold stops at its first time point; ss_hot runs to the 20-minute budget | <= 20 minutes a whole run |
 
 ## Tools this project needs
 

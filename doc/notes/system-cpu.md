@@ -52,5 +52,8 @@ The last `signoff run` before the bench's PT loads to ground were added ran all 
 and the stretch point side by side on two cores: at tt ngspice spent 604 s of analysis to
 reach 9.78 ms (15,160 rows of output, ~40 ms a point with the cores shared) before the stop
 of system-maxsel-stop.md.
+With those loads (CI run of commit 1bf5e48): tt 664 s of analysis to 9.77 ms, ss_cold 683 s to
+9.82 ms (the same crossing), ff_hot 544 s to 7.83 ms (flip 2), ff_cold stopped at its first time
+point (the start from rest), ss_hot ran to the bench's 20-minute budget.
 
 All figures in this note come from the runs it names, on the schematic (no block is drawn yet).
