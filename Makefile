@@ -26,6 +26,7 @@ $(CELLS:%=build/cells/%.spice): $(wildcard cells/*.sch cells/*.sym) tools/netlis
 	sh tools/netlist_cells.sh build/cells
 
 seq: build/seq/seq.spice build/seq/seq_xspice.spice build/bench/seq_energy_clock.inc build/bench/stage_marks.inc \
+     build/bench/maxsel_marks.inc build/bench/system_guard.inc \
      build/bench/powerup_marks.inc
 
 $(LIB): $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -55,10 +56,21 @@ build/bench/stage_marks.inc: tools/edge_marks.py
 	mkdir -p build/bench
 	python3 tools/edge_marks.py vmk mk 0.25 80 2.1 3.1 4.085 5.0 5.1 12.1 > $@
 
-# time-step marks over the whole circuit's power-up, 20 ns apart from 2 us to 12 us (bench system)
+# time-step marks after the logic edges of bench maxsel's part 1 (tools/edge_marks.py)
+build/bench/maxsel_marks.inc: tools/edge_marks.py
+	mkdir -p build/bench
+	python3 tools/edge_marks.py vmk mk 0.25 80 1.0 2.0 3.04 3.2 3.3 10.3 10.4 > $@
+
+# the whole-circuit run's step guard around slow comparators' decisions, from 40 us on, after
+# the power-up's own marks (tools/step_guard.py)
+build/bench/system_guard.inc: tools/step_guard.py benches/system_guard.txt
+	mkdir -p build/bench
+	python3 tools/step_guard.py benches/system_guard.txt 40 > $@
+
+# time-step marks over the whole circuit's power-up, 20 ns apart from 0 to 34 us (bench system)
 build/bench/powerup_marks.inc: tools/edge_marks.py
 	mkdir -p build/bench
-	python3 tools/edge_marks.py vpum pum 20 500 2 > $@
+	python3 tools/edge_marks.py vpum pum 20 1700 0 > $@
 
 # the sequencer's energy per clock edge and its leakage, on transistors (bench seq_energy)
 build/bench/seq_energy_clock.inc: tools/clock_pwl.py

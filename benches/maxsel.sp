@@ -14,8 +14,11 @@ maxsel bench: droop of V_DDA on each driver edge, and V_DDA margin over transduc
 *   (23 nF) to ground. vdda_margin_slow_v = the lower of the two minima of
 *   V_DDA - max(PT_P, PT_N, VS) from 20 us on.
 *   maxsel_current_na: what maxsel (a) draws from PT and VS, less the load, averaged over
-*   20-60 us, with VS chosen and V_DDA still (its larger state: side A's output is on).
+*   20-60 us, with VS chosen and V_DDA still (side B asserted until V_H comes within 15 mV).
 .include ../spice/pwrstage.spice
+* time-step marks, 0.25 ns apart for 20 ns from each logic edge of part 1 (a source on a node of
+* its own): without them ngspice stopped at A's first edge (doc/notes/pwr-driver-convergence.md)
+.include ../build/bench/maxsel_marks.inc
 VDDS vdds 0 {vdd}
 * ---------- part 1
 CP1 pp1 pn1 23n

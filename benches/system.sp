@@ -4,20 +4,27 @@
 * ------------------------------------------------------------------------------------------
 * Run by benches/system.py, which puts the corner's models, the leaf cells and the kit's
 * standard cells in front of this body.
-* The run starts from rest (uic), never from an operating point: C_S is charged to {vs}, and so
-* is V_DDA, which the selector takes from VS; every other node starts at 0. VDD then rises from
-* 0 in 10 us with RST_N low. The transducer current rises through zero at trel, where RST_N is
-* released.
+* The run starts from rest (uic), never from an operating point: every node starts at 0. A bench
+* current pulse charges C_S to {vs} in the first 20 us (as a charged storage capacitor comes on),
+* and V_DDA follows it through the selector; VDD then rises from 0 in 10 us from 22 us, with
+* RST_N low. The transducer current rises through zero at trel, where RST_N is released.
+* (A start with C_S and V_DDA set to {vs} at t = 0 and every other node at 0 stopped ngspice at
+* its first time point at ff_cold: every V_DDA-domain node had to jump at once. A 5 us charge
+* coupled PT up to 97 mV before V_DDA could close SP and SN.)
 
 .include ../spice/himmel_flip.spice
 .include ../rtl/sg13g2_xspice.spice
 .include ../build/seq/seq_xspice.spice
 .include host_clock.inc
-* time-step marks every 20 ns while VDD rises (2 us to 12 us), a source on a node of its own:
-* as VDD passes 0.4 to 0.7 V the trackers, comparators and the kit's port cells leave their
-* unpowered states, and a step of ~0.4 us across that stopped ngspice at ss_cold
-* (doc/notes/system-powerup-steps.md)
+* time-step marks every 20 ns while C_S and V_DDA and then VDD rise (0 to 34 us), a source on a
+* node of its own: as VDD passes 0.4 to 0.7 V the trackers, comparators and the kit's port
+* cells leave their unpowered states, and a step of ~0.4 us across that stopped ngspice at
+* ss_cold (doc/notes/system-powerup-steps.md)
 .include ../build/bench/powerup_marks.inc
+* step guard: a breakpoint every 100 ns from 40 us on while a slow comparator's gain stage is
+* inside its window (benches/system_guard.txt, tools/step_guard.py); such a decision inside one
+* 1 us step stopped ngspice (doc/notes/system-maxsel-stop.md)
+.include ../build/bench/system_guard.inc
 
 .param voc  = 0.7
 .param fpt  = 130
@@ -43,20 +50,21 @@ l1 lx_p l_m 220u
 rl l_m lx_n 4.93 tc1=3.9e-3
 cl lx_p lx_n 5p
 
-* ---- storage capacitor, 20 mohm ESR, charged; ammeter at the pin ----
+* ---- storage capacitor, 20 mohm ESR; ammeter at the pin. The bench charges it to {vs} with a
+* current pulse ({vs/2} A for 20 us, 0.1 us edges: 10 uF x {vs}) that ends before VDD rises ----
 vm_vs vs cs_e 0
 rcs   cs_e cs_t 20m
-cs    cs_t 0 10u ic={vs}
-.ic v(cs_t)={vs} v(cs_e)={vs} v(vs)={vs} v(xdut.vdda)={vs}
+cs    cs_t 0 10u
+ics   0 cs_t pwl(0 0 0.1u {vs/2} 20u {vs/2} 20.1u 0)
 
-* ---- control supply: ramp from 0 in 10 us, 1 ohm, 100 nF bench decoupling ----
-vdd    vdd_s 0 pwl(0 0 10u {vdd})
+* ---- control supply: ramp from 0 in 10 us from 22 us, 1 ohm, 100 nF bench decoupling ----
+vdd    vdd_s 0 pwl(0 0 22u 0 32u {vdd})
 rvdd   vdd_s vdd_r 1
 cvdd   vdd_r 0 100n
 vm_vdd vdd_r vdd 0
 
 * ---- bias: 100 nA from the bench's source at VDD, 1 Gohm ----
-ibias vdd_s ib_n pwl(0 0 10u 100n)
+ibias vdd_s ib_n pwl(0 0 22u 0 32u 100n)
 rib   vdd_s ib_n 1g
 vm_ib ib_n ibias 0
 

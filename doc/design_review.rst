@@ -29,10 +29,13 @@ not run yet the row says so, and the row stands in signoff/pending.
        abs(V_tp); V_DDA droops ~1 V
      - breaks the circuit
      - comparator-driven selector: one latch drives both switches, set by two comparators
-       with +-15 mV hysteresis; V_H switch held open while A is closed; 120 pF HV MOS decap
-     - bench ``maxsel`` (margin -0.090 V fast ramp, -0.034 V at 130 Hz: met; droop 0.329 V
-       on the A-off edge: missed, gate charge above the DR-12 budget);
-       ``system`` own row vdda_margin (does not run yet)
+       with +-15 mV hysteresis; V_H switch held open while A is closed; 120 pF HV MOS decap.
+       The latch turns over in microseconds (weak devices, 1 pF a side): a latch that flipped
+       in nanoseconds stopped the whole-circuit run (doc/notes/system-maxsel-stop.md)
+     - bench ``maxsel`` (margin -0.052 V at 130 Hz: met; -0.307 V on the 100-times-faster
+       ramp and droop 0.356 V: missed, the droop is the flip switches' gate charge above the
+       DR-12 budget); ``system`` own row vdda_margin (-0.46 V at A's opening edge of an
+       energize, tt, outside CI: missed)
    * - DR-3
      - ZCD enabled with A sees LX at its tripped level; BP is held open by a level clear and
        the current runs in the body diode
@@ -166,7 +169,8 @@ not run yet the row says so, and the row stands in signoff/pending.
      - the CPU budget of ``system`` closes only at the best measured rate
      - breaks CI time
      - one whole-circuit run a corner, with the model's comparison to come inside it; points a
-       microsecond measured by phase (doc/notes/system-cpu.md)
+       microsecond measured by phase (doc/notes/system-cpu.md); a step guard of 100 ns while a
+       slow comparator decides (tools/step_guard.py), so that ngspice passes the decisions
      - ``system`` CPU per corner in the README; model_agreement stays pending (not built)
    * - DR-22
      - a pause in the vibration, or a V_H rise under the arming margin, stalls the circuit

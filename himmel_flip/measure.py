@@ -48,7 +48,7 @@ import numpy as np
 FLIP_MIN_S = 3e-6          # energize is (EW + 1) T_CLK <= 2 us; a flip is >= 4 us
 SETTLE_S = 200e-9          # after B opens, for the last charge into C_S
 RING_DELAY_S = 1e-6        # a switch's own edge is over by then
-START_S = 1e-6             # the run's start from rest (every gate at 0, V_DDA charged) settles by then
+START_S = 1e-6             # pt_reset is read from here on (the run starts from rest, every node at 0)
 
 COLUMNS = {
     "time": "time", "pt_p": "v(pt_p)", "pt_n": "v(pt_n)", "lx_p": "v(lx_p)", "lx_n": "v(lx_n)",
@@ -287,9 +287,8 @@ def measure(table, clock_edges, seq_energy_j, seq_leak_a):
     inside_b = sum(integral(t, cs_power, s, e) for s, e in b_spans)
     figures["vs_drawn_nj"] = -1e9 * (integral(t, cs_power, start, stop) - inside_b)
 
-    # while RST_N is low, from the moment the start from rest has settled: in the first ~100 ns
-    # every driver's gate starts at 0 beside a charged V_DDA (a state of the bench's start,
-    # not of a real power-up, where V_DDA rises with V_S)
+    # while RST_N is low: this includes the bench's charge of C_S, while V_DDA is still too low
+    # to close SP and SN
     figures["pt_reset_max_v"] = float(np.max(np.maximum(table["pt_p"], table["pt_n"])[(t >= START_S) & (t < release)]))
 
     after_release = t >= release

@@ -1,0 +1,79 @@
+# =============================================================================
+# test_step_guard.py   step guard: dense steps in its windows only
+# =============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import step_guard  # noqa: E402
+
+# a node two subcircuits down ramps 0 to 2.5 V in 100 us
+DECK = """step guard test
+.subckt inner a
+r1 a n 1k
+c1 n 0 1p
+.ends
+.subckt outer a
+xin a inner
+.ends
+vramp in 0 pwl(0 0 100u 2.5)
+xtop in outer
+{guard}
+.control
+set num_threads=1
+tran 1u 100u 0 1u
+wrdata {out} v(xtop.xin.n)
+.endc
+.end
+"""
+
+
+def run(tmp_path, guard_text, name):
+    deck = tmp_path / f"{name}.sp"
+    out = tmp_path / f"{name}.dat"
+    deck.write_text(DECK.format(guard=guard_text, out=out))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(out)
+    return data[:, 0], data[:, 1]
+
+
+def test_dense_only_inside_windows(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("# node coarse fine\nxtop.xin.n  0.5 2.0  1.0 1.5\n")
+    times, volts = run(tmp_path, step_guard.guard(step_guard.read_table(table), "test"), "guarded")
+    _, plain = run(tmp_path, "", "plain")
+
+    def points(low, high):
+        inside = (volts > low) & (volts < high)
+        return np.count_nonzero(inside), np.ptp(times[inside]) * 1e6
+
+    fine_count, fine_us = points(1.05, 1.45)
+    coarse_count, coarse_us = points(0.55, 0.95)
+    outside_count, outside_us = points(2.1, 2.5)
+    assert fine_count / fine_us > 0.9e3 / step_guard.FINE_NS      # a breakpoint a toggle at least
+    assert coarse_count / coarse_us > 0.9e3 / step_guard.COARSE_NS
+    assert outside_count / outside_us < 3                         # back to the 1 us maximum step
+    assert abs(volts[-1] - plain[-1]) < 1e-6   # the guarded node is not loaded
+
+
+@pytest.mark.parametrize("line", ["xtop.xin.n 0.5 2.0 0.4 1.5", "xtop.xin.n 0.5 2.0 1.0", "xtop.xin.n 1 2 1.5 1.5"])
+def test_bad_table_lines_stop(tmp_path, line):
+    table = tmp_path / "table.txt"
+    table.write_text(line + "\n")
+    with pytest.raises(SystemExit):
+        step_guard.read_table(table)
+
+
+def test_empty_table_stops(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("# nothing\n")
+    with pytest.raises(SystemExit):
+        step_guard.read_table(table)

@@ -11,16 +11,18 @@ period after each flip, so that the transducer voltage is held at its optimum (r
 Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE Transactions
 on Power Electronics 41(4), 2025, sections II to V).
 
-**Status: every block on transistors, the whole circuit runs from power-up at tt to its third
-half period; no row of the whole circuit is measured yet.** The sequencer runs in the
-whole-circuit bench as XSPICE gates of its synthesised netlist behind the kit's port cells on
-transistors, the LX nodes are parked between switch phases, and a VDD-good detector holds the
-drivers safe while VDD rises. At tt the circuit powers up with PT grounded, flips twice at the
-first two peaks and parks the inductor after each flip, and then stops ngspice with 'timestep
-too small' at 9.78 ms, where V_H first passes V_S and the V_DDA selector's latch flips
-(doc/notes/system-maxsel-stop.md). A whole run would need about an hour of CPU a corner against
-the architecture's 20 minutes (doc/notes/system-cpu.md); in `signoff run` each corner's run
-stops with 'timestep too small' or at that 20-minute budget, before any figure. Every row not met stands in signoff/pending with its best figure, and
+**Status: every block on transistors; the whole circuit runs from power-up at tt through
+transfers and flips, but no row of the whole circuit is measured yet.** The sequencer runs in
+the whole-circuit bench as XSPICE gates of its synthesised netlist behind the kit's port cells
+on transistors, the LX nodes are parked between switch phases, and a VDD-good detector holds
+the drivers safe while VDD rises. The V_DDA selector turns over slowly by design, and the bench
+holds the time step to 100 ns while a slow comparator decides (tools/step_guard.py): without
+both, ngspice stopped where V_H first passed V_S (doc/notes/system-maxsel-stop.md). At tt the
+circuit powers up with PT grounded, flips at every peak, and from half period 3 on makes three
+transfers a half period with DCDC_EN high from a quarter period after each flip. A whole run
+takes well over an hour of CPU a corner against the architecture's 20 minutes
+(doc/notes/system-cpu.md), so in `signoff run` each corner's run ends at that budget or earlier,
+before any figure. Every row not met stands in signoff/pending with its best figure, and
 `signoff run` ends SIGNOFF OPEN.
 
 ## Block diagram
@@ -86,10 +88,10 @@ figure yet are in signoff/pending.
 | flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
 | transfer efficiency, power stage alone | pwrstage, tt, sim | 90.0 % | >= 85 % |
 | LX after the flip into the park | pwrstage, tt, sim | 1.7 mV | <= 0.3 V (own row, whole circuit) |
-| whole circuit: the two start-up flips | system, tt, outside CI | 0.7435, 0.7326 | >= 0.70 |
-| whole circuit: transfer efficiency, first nine transfers | system, tt, outside CI, earlier select timing | 87.5 to 88.4 % | >= 85 % |
-| whole circuit: LX in the park; V_DDA margin (to 9.78 ms) | system, tt, outside CI | 2.5 mV; -0.138 V | <= 0.3 V; >= -0.1 V |
-| V_DDA droop, worst edge; margin, fast ramp / 130 Hz | maxsel, tt, sim | 0.329 V; -0.090 / -0.034 V | <= 0.2 V; >= -0.1 V |
+| whole circuit: flips (start-up and half periods 3 to 5) | system, tt, outside CI, to 21.3 ms | 0.7515, 0.7324, 0.7326, 0.7326 | >= 0.70 |
+| whole circuit: transfer efficiency, half periods 3 to 5 | system, tt, outside CI, to 21.3 ms | 88.3 to 88.5 % | >= 85 % |
+| whole circuit: LX in the park; V_DDA margin | system, tt, outside CI, to 21.3 ms | 3.4 mV; -0.46 V (A's opening edge of an energize) | <= 0.3 V; >= -0.1 V |
+| V_DDA droop, worst edge; margin, fast ramp / 130 Hz; current | maxsel, tt, sim | 0.356 V; -0.307 / -0.052 V; 31 nA | <= 0.2 V; >= -0.1 V |
 | ZCD delay; offset | zcd, tt / ss_cold, sim | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
 | sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
 | sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |

@@ -36,3 +36,11 @@ Follows "Supply selector: V_DDA followed V_H down during a flip", item 5.
    Also seen: V_H crosses VS only ~70 ns before A opens in this bench, too late even for
    the boosted side B; the latch moves to VS ~0.4 us after the edge, and V_DDA sits at
    V_H (57 mV below VS) meanwhile.
+
+6. What failed: the whole-circuit run, tt: 'timestep too small' where V_H first passed VS,
+   at the NAND latch's flip (nanoseconds, inside one 1 us step).
+   Fix: a latch that turns over in microseconds (cross-coupled 0.3 um / 8 um inverters, 1 pF
+   a side, set and reset by single NMOS), both comparators always armed, and the V_H switch
+   gated by side B as well; with the bench's step guard the run passes (system-maxsel-stop.md).
+   Cost in bench maxsel, tt: margin -0.052 V at 130 Hz (was -0.034 V) and -0.307 V on the fast
+   ramp (was -0.090 V), 31 nA; the droop of item 5 stays (0.356 V).

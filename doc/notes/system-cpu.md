@@ -46,6 +46,26 @@ points. The flip efficiencies of the first two flips agree to 0.05 % between trt
 - TMAX 2 us and TMAX 1 us at trtol 50: 'timestep too small' at 9.78 ms, the half-time
   generator's decision (the ramp 4 mV under the hold), the first half period with DCDC_EN.
 
+## With the slow selector and the step guard
+
+Runs of the deck at tt outside signoff, several side by side on eight cores: one with the
+earlier start (C_S and V_DDA set to V_S at t = 0) to 21.5 ms, one with the bench's start of
+this step (every node at 0, C_S charged by a pulse in 20 us). The former, 56,320 points in
+1,796 s of CPU (31.9 ms a point):
+
+| phase | points |
+|---|---|
+| power-up and reset, first 0.1 ms | 8,536 |
+| quiet build-up, 0.2 to 3.9 ms | 4,144 (1.12 a us) |
+| a flip, 10 us before to 50 us after A closes | 1,343 to 1,911 |
+| a transfer, 10 us before to 40 us after A closes | 1,447 to 1,622 |
+| half period 4 (11.69 to 15.54 ms: three transfers and a flip) | 11,025 |
+
+At that rate the six cycles come to ~128,000 points, ~68 minutes of CPU at tt. The step
+guard runs only while a comparator is within 0.3 V of its threshold, at one breakpoint every
+100 ns; its share of the events' points was not separated from theirs. The power-up's marks
+(every 20 ns over 0 to 34 us) and the release at 60 us make up most of the first 0.1 ms.
+
 ## In CI
 
 The last `signoff run` before the bench's PT loads to ground were added ran all five corners

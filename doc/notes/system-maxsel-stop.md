@@ -1,24 +1,57 @@
-# Whole circuit: 'timestep too small' where V_H passes V_S (open)
+# Whole circuit: 'timestep too small' at the slow comparators' decisions
 
-**Seen:** bench system, tt, every setting tried (TMAX 1 us with trtol 7, 20 and 50; TMAX 2 us
-with trtol 50): 'timestep too small' at 9.781 to 9.783 ms, the first half period with
-DCDC_EN, where V_PT (still building, no transfer before a quarter period) passes V_S = 2.5 V.
-In a run with the debug build of PSP (a print of any terminal voltage above 8 V) the
-iterates of the failing step ran away first in the V_DDA selector (maxsel): its set-reset
-latch (Q, QB, 0.5 um / 2 um devices), its input inverter SN and the buffers QN, QD went to
-tens to hundreds of volts, and the rest of the circuit followed within the same step.
+**Seen:** bench system, tt, every setting tried: 'timestep too small' at 9.77 to 9.78 ms, the
+first half period with DCDC_EN, where V_PT (still building, no transfer before a quarter
+period) passes V_S = 2.5 V. With a debug build of the kit's PSP (a print of any terminal
+voltage above 8 V) the iterates of the failing step ran away first in the V_DDA selector
+(maxsel): its NAND latch, its set inverter and the buffers that drive the two 1000 um
+switches went to tens to hundreds of volts, and the rest of the circuit followed within
+the same step. The same debug build printed such runaways, each recovered, at every PKDET and
+VMTH decision and at every flip.
 
-**Cause:** the selector's comparator moves at nA over the slow crossing of V_H and V_S; once
-its output passes the inverter's threshold, the latch and the buffers driving the two
-1000 um switches (2.5 pF gates) switch within tens of ns, inside one step of up to 1 us that
-nothing shortens in advance. The kit's PSP has no voltage limiting and ngspice restarts a
-failed step from the failed iterate, so the run cannot come back. Before the sequencer's
-select timing was mended (seq-htgen-select.md) the transfers began right after SYN and kept
-V_PT under 2.3 V, so this crossing never happened in a whole-circuit run.
+**Cause:** a comparator that moves at nA drives a squaring stage of high gain. While that
+stage is in its transition, its linearized gain is in the hundreds (a 1 um / 0.45 um NMOS
+against a 0.3 um / 10 um PMOS on ~20 fF: ~50 uS against ~0.1 uS), and a 1 us time step,
+which is all that the quiet build-up asks for, gives Newton's first iterate an error that
+the stage multiplies to tens of volts. The kit's PSP has no voltage limiting, and a step
+that fails does not come back: the step falls to 1.25e-18 s and the run stops. The latch
+made it worse: it regenerates in nanoseconds, inside one step.
 
-**Not fixed yet.** Candidates: a selector whose hand-over is slow by design (µs) with both
-switches partly on while V_H and V_S are within tens of mV (a hand-over with no latch), or
-time-step marks started by a probe of the comparator's slow node. The whole-circuit rows
-stay pending (signoff/pending), with the figures that the runs reached.
+**Tried, each at tt from the start from rest, one run a setting (outside signoff):**
+
+| change | result |
+|---|---|
+| maxsel with a slower NAND latch (0.3 um / 8 um, 1 pF a side) and direct gating | stop at 9.773 ms, the same crossing |
+| maxsel without stacks: cross-coupled inverters set and reset by single NMOS, 1 pF a side, 100 fF on the comparator outputs, ~20 fF on the squaring inverters and stack nodes, switch-gate edges of ~0.5 us | passed the crossing and the first transfer (9.81 ms), stop at 10.2466 ms at the next hand-over to V_H |
+| the same, `.option itl4=100` | the same stop, the same 16,847 points: the iteration limit does not bear on it |
+| the same, `.option chgtol=1e-16` (so that the truncation error sees fF nodes) | 2.5 times the points, stop at 9.794 ms |
+| the old maxsel, `.option chgtol=1e-16` | stop at 9.772 ms |
+| the step guard below on the selector's SN and RN only, old maxsel | stop at 7.845 ms, PKDET's decision at flip 2 |
+| the step guard on SN and RN only, new maxsel | passed both, stop at 10.831 ms, VMTH's decision (the third transfer) |
+| the step guard on every slow comparator, old maxsel | stop at 9.774 ms, the selector's crossing |
+| the step guard on every slow comparator, new maxsel | past 11.7 ms: three transfers and the flip of half period 3 |
+
+**Fix:** two parts, both needed.
+1. The V_DDA selector turns over slowly (cells/maxsel.sch): the latch described above, with
+   both comparators always armed (each holds its input asserted while its condition lasts,
+   so the slow latch is always driven all the way) and the V_H switch's gate NAND-ed with
+   side B's output, so that a latch still turning over cannot give V_DDA to a V_H that ended
+   an energize below VS.
+2. The bench holds the step down while a slow comparator decides (tools/step_guard.py,
+   benches/system_guard.txt): XSPICE adc_bridges watch the gain stage of each comparator
+   (selector set and reset, PKDET's and VMTH's two stages, each ZCD's and the half-time
+   generator's last stage), and while one is within 0.3 V of the next stage's threshold a
+   gated XSPICE ring puts a breakpoint every 100 ns on a node of its own. No circuit node is
+   loaded, and no event runs while every node is outside its window. The guard starts at
+   40 us; the power-up has marks of its own. Two rings out of step (100 ns and 10 ns) put
+   breakpoints nanoseconds apart and ngspice restarts its step small after each, ~90 points
+   a microsecond for two 100 ns rings against 10 for one, so one ring runs at a time.
+   PT's polarity comparator and the first stages of the ZCD and of the half-time generator
+   are not watched: they rest inside any window for long spells.
+
+The selector's own bench (bench maxsel) with the new cell, tt: V_DDA margin -0.052 V at the
+transducer's slope and -0.307 V on the 100-times-faster ramp (the old latch: -0.034 V and
+-0.090 V), 31 nA; the droop on A's opening edge is unchanged (~0.32 V, gate charge of the flip
+switches' PMOS from the decap, pwr-maxsel-latch.md item 5).
 
 All figures in this note come from the runs it names, on the schematic (no block is drawn yet).

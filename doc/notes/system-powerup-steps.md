@@ -16,4 +16,20 @@ limiting and ngspice restarts a failed step from the failed iterate.
 12 us. A first try with corners every 10 ns over 0 to 15 us passed the first 30 us at
 ss_cold in 7,301 time points (2 min 42 s), against 768 points at tt without marks.
 
+
+## The start at ff_cold
+
+**Seen:** bench system, ff_cold, in CI and outside it: 'timestep too small' at the initial
+time point. The debug build of PSP printed runaways at the first step (t = 0.5 ns) in the
+selector, the drivers, PKDET's tracker and comparator, VMTH and the half-time generator.
+
+**Cause:** the start set C_S and V_DDA to 2.5 V at t = 0 with every other node at 0, so every
+node of the V_DDA domain had to jump within the first step.
+
+**Fix:** every node starts at 0 and a bench current pulse charges C_S to V_S in 20 us (0.1 us
+edges); V_DDA follows through the selector, and VDD rises from 22 us to 32 us, with the marks
+every 20 ns from 0 to 34 us. A first try charged C_S in 5 us: ff_cold then passed its start
+(200 us run), but the faster V_DDA ramp coupled PT up to 97 mV before V_DDA could close SP
+and SN, too close to the 0.1 V of pt_reset.
+
 All figures in this note come from the runs it names, on the schematic (no block is drawn yet).
