@@ -77,3 +77,19 @@ def test_empty_table_stops(tmp_path):
     table.write_text("# nothing\n")
     with pytest.raises(SystemExit):
         step_guard.read_table(table)
+
+
+def test_coarse_only_lines(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("xtop.xin.n 0.5 2.0 - -\nxtop.xin.m 0.5 2.0 1.0 1.5\n")
+    probes = step_guard.read_table(table)
+    assert probes[0][2] is None and probes[1][2] == (1.0, 1.5)
+    text = step_guard.guard(probes, "test")
+    assert "guard_fine0l" not in text and "guard_fine1l" in text
+
+
+def test_no_fine_window_stops(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("xtop.xin.n 0.5 2.0 - -\n")
+    with pytest.raises(SystemExit):
+        step_guard.guard(step_guard.read_table(table), "test")

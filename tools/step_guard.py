@@ -11,21 +11,21 @@ ngspice then stops ('timestep too small', doc/notes/system-maxsel-stop.md). The 
 decision is not known in advance, so the marks of tools/edge_marks.py cannot cover it.
 
 Each TABLE line names a node (a flattened instance path such as xdut.xpwr.xms.sn) and two
-windows, coarse and fine: LO HI LO HI in volts. XSPICE adc_bridges watch every node; while any
-node is inside its coarse window a gated XSPICE ring toggles every COARSE_NS, and while any is
-inside its fine window a second one toggles every FINE_NS instead. A dac_bridge turns each toggle into
-a breakpoint on a node of its own (1 mV into 1 Mohm), so no circuit node is touched and no
-event runs while every node is outside its windows. Lines starting with '#' are comments.
+windows, coarse and fine: LO HI LO HI in volts, or LO HI - - for a coarse window alone.
+XSPICE adc_bridges watch every node; while any node is inside its coarse window a gated
+XSPICE ring toggles every COARSE_NS, and while any is inside its fine window a second one
+toggles every FINE_NS instead. A dac_bridge turns each toggle into a breakpoint on a node of
+its own (1 mV into 1 Mohm), so no circuit node is touched and no event runs while every node
+is outside its windows. Lines starting with '#' are comments.
 With FROM_US the rings run only from that time on (a bench's power-up has marks of its own).
 """
 
 import sys
 
-# The fine ring runs at the coarse one's pace for now: at 10 ns or 20 ns it cost 220 to 270
-# points a us in tests/test_step_guard.py's deck (ngspice restarts its step small after
-# each breakpoint), and the whole-circuit runs that passed the decisions used 100 ns for both.
+# A 20 ns ring costs ~220 points a us (ngspice restarts its step small after each breakpoint),
+# so fine windows go only on nodes that cross them fast: the first inverter after a slow node.
 COARSE_NS = 100
-FINE_NS   = 100
+FINE_NS   = 20
 
 
 def read_table(path):
@@ -37,10 +37,14 @@ def read_table(path):
         if len(line) != 5:
             sys.exit(f"{path}:{number}: expected NODE LO HI LO HI")
         node, *levels = line
-        coarse_lo, coarse_hi, fine_lo, fine_hi = (float(v) for v in levels)
-        if not (coarse_lo <= fine_lo < fine_hi <= coarse_hi):
+        try:
+            coarse_lo, coarse_hi = float(levels[0]), float(levels[1])
+            fine = None if levels[2:] == ["-", "-"] else (float(levels[2]), float(levels[3]))
+        except ValueError:
+            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI or NODE LO HI - -")
+        if not coarse_lo < coarse_hi or (fine and not coarse_lo <= fine[0] < fine[1] <= coarse_hi):
             sys.exit(f"{path}:{number}: the fine window must lie inside the coarse one")
-        probes.append((node, (coarse_lo, coarse_hi), (fine_lo, fine_hi)))
+        probes.append((node, (coarse_lo, coarse_hi), fine))
     if not probes:
         sys.exit(f"{path}: no probe")
     return probes
@@ -57,7 +61,10 @@ def guard(probes, command, from_us=None):
 
     # windows: the two thresholds of each, XOR-ed
     for index, (node, coarse, fine) in enumerate(probes):
-        for kind, (low, high) in (("coarse", coarse), ("fine", fine)):
+        for kind, window in (("coarse", coarse), ("fine", fine)):
+            if window is None:
+                continue
+            low, high = window
             tag = f"guard_{kind}{index}"
             lines.append(f"a{tag}l [{node}] [{tag}l] {threshold_model(low)}")
             lines.append(f"a{tag}h [{node}] [{tag}h] {threshold_model(high)}")
@@ -72,6 +79,8 @@ def guard(probes, command, from_us=None):
         lines.append("aguard_from [guard_from] [guard_on] guard_adc_from")
         lines.append(".model guard_adc_from adc_bridge(in_low=0.5 in_high=0.5)")
         enable = " guard_on"
+    if not windows["fine"]:
+        sys.exit("step guard: no probe has a fine window")
     for kind in ("coarse", "fine"):
         if len(windows[kind]) == 1:
             lines.append(f"aguard_{kind}_any {windows[kind][0]} guard_{kind}_any guard_buffer")

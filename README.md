@@ -12,17 +12,18 @@ Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE T
 on Power Electronics 41(4), 2025, sections II to V).
 
 **Status: every block on transistors; the whole circuit runs from power-up at tt through
-transfers and flips, but no row of the whole circuit is measured yet.** The sequencer runs in
+transfers and flips, but no whole-circuit row is measured in CI yet.** The sequencer runs in
 the whole-circuit bench as XSPICE gates of its synthesised netlist behind the kit's port cells
 on transistors, the LX nodes are parked between switch phases, and a VDD-good detector holds
 the drivers safe while VDD rises. The V_DDA selector turns over slowly by design, and the bench
 holds the time step to 100 ns while a slow comparator decides (tools/step_guard.py): without
-both, ngspice stopped where V_H first passed V_S (doc/notes/system-maxsel-stop.md). At tt the
-circuit powers up with PT grounded, flips at every peak, and from half period 3 on makes three
-transfers a half period with DCDC_EN high from a quarter period after each flip. A whole run
-takes well over an hour of CPU a corner against the architecture's 20 minutes
-(doc/notes/system-cpu.md), so in `signoff run` each corner's run ends at that budget or earlier,
-before any figure. Every row not met stands in signoff/pending with its best figure, and
+both, ngspice stopped where V_H first passed V_S (doc/notes/system-maxsel-stop.md). The circuit
+powers up, flips at every peak, and from half period 3 on makes three transfers a half period
+with DCDC_EN high from a quarter period after each flip; outside CI it ran all six cycles at
+ss_cold, ss_hot and ff_hot (figures below), past 25 ms at tt, and stopped at 18 ms at ff_cold.
+A whole run takes 65 to 75 minutes of CPU a corner against the architecture's 20 minutes
+(doc/notes/system-cpu.md), so in `signoff run` each corner's run ends at that budget or
+earlier, before any figure. Every row not met stands in signoff/pending with its best figure, and
 `signoff run` ends SIGNOFF OPEN.
 
 ## Block diagram
@@ -68,9 +69,13 @@ before any figure. Every row not met stands in signoff/pending with its best fig
 All figures are from the schematic (no block is drawn yet). Rows marked `signoff run` come from
 the whole `signoff run signoff/himmel_flip.toml`; "sim" rows from `signoff sim
 signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while designing; rows
-marked "outside CI" from the whole-circuit deck run by hand at tt (the bench's deck with its
-points streamed to a raw file, doc/notes/system-cpu.md). Rows of the specification that have no
-figure yet are in signoff/pending.
+marked "outside CI" from the whole-circuit deck run by hand (the bench's deck with its points
+streamed to a raw file and measured by himmel_flip/measure.py, doc/notes/system-cpu.md;
+"earlier start" is the deck with C_S and V_DDA at V_S from t = 0; the six-cycle runs used the
+step guard's first table, the tt run the present one). The five-corner rows of benches ls, powerup and pwrstage were made with the
+earlier, fast-latch V_DDA selector; with the present one, tt gives park gap 0.51 ns, PMOS to
+park 2.22 ns, A to B 2.92 and 3.18 ns, 81 uA from V_S at power-up, flip 0.7345 and transfer
+90.0 % (sim). Rows of the specification that have no figure yet are in signoff/pending.
 
 | figure | bench, run | value | limit |
 |---|---|---|---|
@@ -88,15 +93,17 @@ figure yet are in signoff/pending.
 | flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
 | transfer efficiency, power stage alone | pwrstage, tt, sim | 90.0 % | >= 85 % |
 | LX after the flip into the park | pwrstage, tt, sim | 1.7 mV | <= 0.3 V (own row, whole circuit) |
-| whole circuit: flips (start-up and half periods 3 to 5) | system, tt, outside CI, to 21.3 ms | 0.7515, 0.7324, 0.7326, 0.7326 | >= 0.70 |
-| whole circuit: transfer efficiency, half periods 3 to 5 | system, tt, outside CI, to 21.3 ms | 88.3 to 88.5 % | >= 85 % |
-| whole circuit: LX in the park; V_DDA margin | system, tt, outside CI, to 21.3 ms | 3.4 mV; -0.46 V (A's opening edge of an energize) | <= 0.3 V; >= -0.1 V |
+| whole circuit, six cycles: duty; flip efficiency | system, ss_cold / ss_hot / ff_hot, outside CI | 48.87 to 48.88 / 48.92 to 48.93 / 49.06 to 49.07 %; 0.7225 to 0.7230 / 0.6959 to 0.6964 / 0.7407 to 0.7410 | 47 to 53 %; >= 0.70 |
+| whole circuit, six cycles: transfer efficiency; peak V_PT | same runs | 88.37 to 88.56 / 86.85 to 87.00 / 88.24 to 88.40 %; 2.52 / 2.43 / 2.56 V | >= 85 %; <= 3.3 V |
+| whole circuit, six cycles: net power less the sequencer's share; analog control power | same runs | 8.57 / 7.53 / 8.50 uW; 0.17 / 0.18 / 0.57 uW | net >= 4 uW; control <= 2.4 uW |
+| whole circuit, six cycles: V_DDA margin; PT in reset; LX in the park | same runs | -0.123 / -0.122 / -0.470 V; 151 / 81 / 151 mV; 3.5 / 4.7 / 3.8 mV | >= -0.1 V; <= 0.1 V; <= 0.3 V |
+| whole circuit at tt to 25 ms: flips; transfers; V_DDA margin; PT in reset | system, tt, outside CI | 0.7514, then 0.7324 to 0.7327; 88.2 to 88.5 %; -0.490 V; 79.5 mV | >= 0.70; >= 85 %; >= -0.1 V; <= 0.1 V |
+| whole circuit at tt, half periods 5 to 7: power into C_S; analog control power | system, tt, outside CI, earlier start (to 29.6 ms) | 9.03 uW; 0.20 uW | net >= 6 uW |
 | V_DDA droop, worst edge; margin, fast ramp / 130 Hz; current | maxsel, tt, sim | 0.356 V; -0.307 / -0.052 V; 31 nA | <= 0.2 V; >= -0.1 V |
 | ZCD delay; offset | zcd, tt / ss_cold, sim | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
 | sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
 | sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |
-| CPU of system, tt | system, outside CI | ~1 hour estimated (14,400 points a half period, ~32 ms a point); stops at 9.78 ms | <= 20 minutes |
-| CPU of system in `signoff run` (all corners side by side on two cores) | system, CI run of commit 1bf5e48 | analysis time to the stop: tt 664 s (9.77 ms), ss_cold 683 s (9.82 ms), ff_hot 544 s (7.83 ms); ff_cold stops at its first time point; ss_hot runs to the 20-minute budget | <= 20 minutes a whole run |
+| CPU of system, six cycles | system, ss_cold / ss_hot / ff_hot, outside CI (several runs side by side on eight cores) | 3,973 / 3,900 / 4,512 s (~31.9 ms a point, ~11,000 points a half period) | <= 20 minutes |
 
 ## Tools this project needs
 

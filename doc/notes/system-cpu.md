@@ -61,7 +61,9 @@ this step (every node at 0, C_S charged by a pulse in 20 us). The former, 56,320
 | a transfer, 10 us before to 40 us after A closes | 1,447 to 1,622 |
 | half period 4 (11.69 to 15.54 ms: three transfers and a flip) | 11,025 |
 
-At that rate the six cycles come to ~128,000 points, ~68 minutes of CPU at tt. The step
+At that rate the six cycles come to ~128,000 points, ~68 minutes of CPU at tt. Whole runs
+with the bench's start and the guard's first table: ss_cold 122,787 points in 3,973 s,
+ss_hot 120,529 points in 3,900 s, ff_hot 131,312 points in 4,512 s. The step
 guard runs only while a comparator is within 0.3 V of its threshold, at one breakpoint every
 100 ns; its share of the events' points was not separated from theirs. The power-up's marks
 (every 20 ns over 0 to 34 us) and the release at 60 us make up most of the first 0.1 ms.

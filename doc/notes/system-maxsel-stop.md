@@ -29,9 +29,16 @@ made it worse: it regenerates in nanoseconds, inside one step.
 | the step guard below on the selector's SN and RN only, old maxsel | stop at 7.845 ms, PKDET's decision at flip 2 |
 | the step guard on SN and RN only, new maxsel | passed both, stop at 10.831 ms, VMTH's decision (the third transfer) |
 | the step guard on every slow comparator, old maxsel | stop at 9.774 ms, the selector's crossing |
-| the step guard on every slow comparator, new maxsel | past 11.7 ms: three transfers and the flip of half period 3 |
+| the step guard on every slow comparator, new maxsel | seven flips and seventeen transfers, stop at 29.597 ms as V_H came back up to VS after a transfer |
+| the same with the bench's start (every node at 0, C_S charged by a pulse) | stop at 21.342 ms, the half-time generator's decision in half period 5 |
+| the same at ff_cold | stop at 10.397 ms; the debug build put the first runaway in the selector's reset inverter (RNB), whose input RN was then outside its window (0.95 to 1.55 V) |
+| RN and SN windows widened to 0.3 to 2.1 V, ff_cold | passed 10.4 ms |
+| the first table at ss_cold, ss_hot, ff_hot (the bench's start) | all six cycles, 46.61 ms |
+| the present table (coarse windows alone on the slow nodes, 20 ns fine windows on the first inverters after them), tt | past 25 ms: six flips, twelve transfers, and the generator's decision where the first table stopped |
+| the present table, ff_cold | stop at 18.091 ms as V_H came back up to VS after a transfer, the same kind of event as at tt with the earlier start |
 
-**Fix:** two parts, both needed.
+**Fix:** two parts, both needed; the runs still stop now and then where V_H comes back up to VS
+(side B of the selector letting go), so the guard is a mitigation, not yet a cure.
 1. The V_DDA selector turns over slowly (cells/maxsel.sch): the latch described above, with
    both comparators always armed (each holds its input asserted while its condition lasts,
    so the slow latch is always driven all the way) and the V_H switch's gate NAND-ed with
@@ -40,12 +47,14 @@ made it worse: it regenerates in nanoseconds, inside one step.
 2. The bench holds the step down while a slow comparator decides (tools/step_guard.py,
    benches/system_guard.txt): XSPICE adc_bridges watch the gain stage of each comparator
    (selector set and reset, PKDET's and VMTH's two stages, each ZCD's and the half-time
-   generator's last stage), and while one is within 0.3 V of the next stage's threshold a
-   gated XSPICE ring puts a breakpoint every 100 ns on a node of its own. No circuit node is
-   loaded, and no event runs while every node is outside its window. The guard starts at
-   40 us; the power-up has marks of its own. Two rings out of step (100 ns and 10 ns) put
-   breakpoints nanoseconds apart and ngspice restarts its step small after each, ~90 points
-   a microsecond for two 100 ns rings against 10 for one, so one ring runs at a time.
+   generator's last stage), and while one is inside its window (about 0.3 V either side of
+   the next stage's threshold) a gated XSPICE ring puts a breakpoint every 100 ns on a node
+   of its own; the first inverter after each gets a narrower window with a breakpoint every
+   20 ns. No circuit node is loaded, and no event runs while every node is outside its
+   windows. The guard starts at 40 us; the power-up has marks of its own. Only one ring runs
+   at a time: two out of step put breakpoints nanoseconds apart, and ngspice restarts its
+   step small after each (~90 points a microsecond for two 100 ns rings against 10 for one).
+   A 20 ns ring costs ~220 points a microsecond, so slow nodes get the 100 ns one alone.
    PT's polarity comparator and the first stages of the ZCD and of the half-time generator
    are not watched: they rest inside any window for long spells.
 
