@@ -75,7 +75,8 @@ streamed to a raw file and measured by himmel_flip/measure.py, doc/notes/system-
 step guard's first table, the tt run the present one). The five-corner rows of benches ls, powerup and pwrstage were made with the
 earlier, fast-latch V_DDA selector; with the present one, tt gives park gap 0.51 ns, PMOS to
 park 2.22 ns, A to B 2.92 and 3.18 ns, 81 uA from V_S at power-up, flip 0.7345 and transfer
-90.0 % (sim). Rows of the specification that have no figure yet are in signoff/pending.
+90.0 % (sim), and ss_cold gives A to B 5.22 and 5.56 ns, over the 5 ns limit (sim and CI;
+signoff/pending). Rows of the specification that have no figure yet are in signoff/pending.
 
 | figure | bench, run | value | limit |
 |---|---|---|---|
