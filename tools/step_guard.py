@@ -107,7 +107,7 @@ def guard(probes, command, from_us=None):
     lines.append(".model guard_inverter d_inverter(rise_delay=1n fall_delay=1n)")
     lines.append(f".model guard_ring_coarse d_nand(rise_delay={COARSE_NS}n fall_delay={COARSE_NS}n)")
     lines.append(f".model guard_ring_fine   d_nand(rise_delay={FINE_NS}n fall_delay={FINE_NS}n)")
-    # each ramp spans the ring's delay, so that a toggle gives one breakpoint, not two
+    # ramps as long as the ring's delay; a 0.1 ns ramp gave the same time points in the test deck
     for kind, delay in (("coarse", COARSE_NS), ("fine", FINE_NS)):
         lines.append(f".model guard_dac_{kind} dac_bridge(out_low=0 out_high=1m t_rise={delay}n t_fall={delay}n)")
     return "\n".join(lines)
