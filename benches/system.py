@@ -20,6 +20,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAILURES = ("timestep too small", "error", "aborted", "singular matrix", "no convergence")
 
+# ahead of the corner's header, so that a corner's own value wins (the later .param does)
+DEFAULTS = [".param voc = 0.7"]
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -29,10 +32,10 @@ def environment(name):
 
 
 def write_deck(folder, name, body, includes):
-    """The body's title line, then the includes, then the rest of the body with its own
-    includes made absolute (they are relative to benches/)."""
+    """The body's title line, the defaults, then the includes, then the rest of the body with
+    its own includes made absolute (they are relative to benches/)."""
     lines = (ROOT / "benches" / body).read_text().splitlines()
-    text = [lines[0]] + [f".include {path}" for path in includes]
+    text = [lines[0]] + DEFAULTS + [f".include {path}" for path in includes]
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):

@@ -26,7 +26,8 @@
 * 1 us step stopped ngspice (doc/notes/system-maxsel-stop.md)
 .include ../build/bench/system_guard.inc
 
-.param voc  = 0.7
+* V_OC (voc) and V_S (vs) come from the corner: benches/system.py sets voc to 0.7 V ahead of
+* the corner's header, which may give another
 .param fpt  = 130
 .param cpt  = 23n
 .param trel = 60u
@@ -105,7 +106,8 @@ set num_threads=1
 set xtrtol=50
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+* time to 16 digits: edges step at 10 ps a few ms into the run
+option numdgt=15
 * trel, six cycles of 130 Hz and 400 us for the last flip (keep in step with fpt and trel)
 tran 50n 46.61m 0 1u uic
 wrdata system.dat v(pt_p) v(pt_n) v(lx_p) v(lx_n) v(vs) v(dcdc_en) v(rst_n) v(xdut.vdda) v(xdut.vh) v(xdut.a) v(xdut.bp) v(xdut.bn) i(vm_pt) i(vm_cp) i(vm_vs) i(vm_vdd) i(vm_ib) v(vdd)

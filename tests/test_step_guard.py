@@ -23,6 +23,7 @@ c1 n 0 1p
 .subckt outer a
 xin a inner
 .ends
+.param scale = 2
 vramp in 0 pwl(0 0 100u 2.5)
 xtop in outer
 {guard}
@@ -45,9 +46,10 @@ def run(tmp_path, guard_text, name):
     return data[:, 0], data[:, 1]
 
 
-def test_dense_only_inside_windows(tmp_path):
+@pytest.mark.parametrize("windows", ["0.5 2.0  1.0 1.5", "0.25*scale 1*scale  0.5*scale 0.75*scale"])
+def test_dense_only_inside_windows(tmp_path, windows):
     table = tmp_path / "table.txt"
-    table.write_text("# node coarse fine\nxtop.xin.n  0.5 2.0  1.0 1.5\n")
+    table.write_text(f"# node coarse fine\nxtop.xin.n  {windows}\n")
     times, volts = run(tmp_path, step_guard.guard(step_guard.read_table(table), "test"), "guarded")
     _, plain = run(tmp_path, "", "plain")
 
@@ -64,7 +66,9 @@ def test_dense_only_inside_windows(tmp_path):
     assert abs(volts[-1] - plain[-1]) < 1e-6   # the guarded node is not loaded
 
 
-@pytest.mark.parametrize("line", ["xtop.xin.n 0.5 2.0 0.4 1.5", "xtop.xin.n 0.5 2.0 1.0", "xtop.xin.n 1 2 1.5 1.5"])
+@pytest.mark.parametrize("line", ["xtop.xin.n 0.5 2.0 0.4 1.5", "xtop.xin.n 0.5 2.0 1.0", "xtop.xin.n 1 2 1.5 1.5",
+                                  "xtop.xin.n 0.5 2.0*vdd 1.0 1.5", "xtop.xin.n 0.5*vs 2*vdd - -",
+                                  "xtop.xin.n 0.5*2 2 - -", "xtop.xin.n 0.5 2*Vdd - -"])
 def test_bad_table_lines_stop(tmp_path, line):
     table = tmp_path / "table.txt"
     table.write_text(line + "\n")
@@ -83,7 +87,7 @@ def test_coarse_only_lines(tmp_path):
     table = tmp_path / "table.txt"
     table.write_text("xtop.xin.n 0.5 2.0 - -\nxtop.xin.m 0.5 2.0 1.0 1.5\n")
     probes = step_guard.read_table(table)
-    assert probes[0][2] is None and probes[1][2] == (1.0, 1.5)
+    assert probes[0][2] is None and probes[1][2] == ((1.0, None), (1.5, None))
     text = step_guard.guard(probes, "test")
     assert "guard_fine0l" not in text and "guard_fine1l" in text
 

@@ -11,7 +11,9 @@ ngspice then stops ('timestep too small', doc/notes/system-maxsel-stop.md). The 
 decision is not known in advance, so the marks of tools/edge_marks.py cannot cover it.
 
 Each TABLE line names a node (a flattened instance path such as xdut.xpwr.xms.sn) and two
-windows, coarse and fine: LO HI LO HI in volts, or LO HI - - for a coarse window alone.
+windows, coarse and fine: LO HI LO HI, or LO HI - - for a coarse window alone. A level is in
+volts (0.3) or a fraction of one of the deck's parameters (0.25*vdd), so that a window follows
+the supply of the stage that the node drives; the four levels of a line share one scale.
 XSPICE adc_bridges watch every node; while any node is inside its coarse window a gated
 XSPICE ring toggles every COARSE_NS, and while any is inside its fine window a second one
 toggles every FINE_NS instead. A dac_bridge turns each toggle into a breakpoint on a node of
@@ -20,12 +22,21 @@ is outside its windows. Lines starting with '#' are comments.
 With FROM_US the rings run only from that time on (a bench's power-up has marks of its own).
 """
 
+import re
 import sys
 
 # A 20 ns ring costs ~220 points a us (ngspice restarts its step small after each breakpoint),
 # so fine windows go only on nodes that cross them fast: the first inverter after a slow node.
 COARSE_NS = 100
 FINE_NS   = 20
+
+
+def read_level(text):
+    """(factor, parameter or None) of a level written 0.3 or 0.25*vdd."""
+    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\*([a-z_][a-z0-9_]*))?", text)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]), match[2]
 
 
 def read_table(path):
@@ -38,20 +49,30 @@ def read_table(path):
             sys.exit(f"{path}:{number}: expected NODE LO HI LO HI")
         node, *levels = line
         try:
-            coarse_lo, coarse_hi = float(levels[0]), float(levels[1])
-            fine = None if levels[2:] == ["-", "-"] else (float(levels[2]), float(levels[3]))
+            coarse = (read_level(levels[0]), read_level(levels[1]))
+            fine = None if levels[2:] == ["-", "-"] else (read_level(levels[2]), read_level(levels[3]))
         except ValueError:
-            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI or NODE LO HI - -")
-        if not coarse_lo < coarse_hi or (fine and not coarse_lo <= fine[0] < fine[1] <= coarse_hi):
+            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI or NODE LO HI - -, levels as 0.3 or 0.25*vdd")
+        scales = {level[1] for window in (coarse, fine) if window for level in window}
+        if len(scales) != 1:
+            sys.exit(f"{path}:{number}: the levels of a line must share one scale")
+        (coarse_lo, _), (coarse_hi, _) = coarse
+        if not coarse_lo < coarse_hi or (fine and not coarse_lo <= fine[0][0] < fine[1][0] <= coarse_hi):
             sys.exit(f"{path}:{number}: the fine window must lie inside the coarse one")
-        probes.append((node, (coarse_lo, coarse_hi), fine))
+        probes.append((node, coarse, fine))
     if not probes:
         sys.exit(f"{path}: no probe")
     return probes
 
 
-def threshold_model(volts):
-    return "guard_adc_" + f"{volts:.3f}".replace(".", "p")
+def threshold_model(level):
+    factor, parameter = level
+    return "guard_adc_" + f"{factor:.3f}".replace(".", "p") + (f"_{parameter}" if parameter else "")
+
+
+def threshold_value(level):
+    factor, parameter = level
+    return f"{{{factor:g}*{parameter}}}" if parameter else f"{factor:g}"
 
 
 def guard(probes, command, from_us=None):
@@ -98,8 +119,9 @@ def guard(probes, command, from_us=None):
     lines.append("rguard_mark_fine   guard_mark_fine   0 1meg")
 
     # models
-    for volts in sorted(levels):
-        lines.append(f".model {threshold_model(volts)} adc_bridge(in_low={volts} in_high={volts} "
+    for level in sorted(levels, key=lambda level: (level[1] or "", level[0])):
+        value = threshold_value(level)
+        lines.append(f".model {threshold_model(level)} adc_bridge(in_low={value} in_high={value} "
                      "rise_delay=1n fall_delay=1n)")
     lines.append(".model guard_xor d_xor(rise_delay=1n fall_delay=1n)")
     lines.append(".model guard_or  d_or(rise_delay=1n fall_delay=1n)")
