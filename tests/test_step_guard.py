@@ -25,6 +25,7 @@ xin a inner
 .ends
 .param scale = 2
 vramp in 0 pwl(0 0 100u 2.5)
+vgate gate 0 pwl(0 0 60u 0 60.1u 1.2)
 xtop in outer
 {guard}
 .control
@@ -66,9 +67,24 @@ def test_dense_only_inside_windows(tmp_path, windows):
     assert abs(volts[-1] - plain[-1]) < 1e-6   # the guarded node is not loaded
 
 
+def test_gate_holds_the_windows_shut(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("xtop.xin.n  0.5 2.0  0.5 2.0  gate 0.5*scale\n")   # window 20 to 80 us, gate from 60 us
+    times, _ = run(tmp_path, step_guard.guard(step_guard.read_table(table), "test"), "gated")
+
+    def per_us(start_us, end_us):
+        inside = (times > start_us * 1e-6) & (times < end_us * 1e-6)
+        return np.count_nonzero(inside) / (end_us - start_us)
+
+    assert per_us(25, 58) < 3                                      # in the window, gate low
+    assert per_us(62, 78) > 0.9e3 / step_guard.FINE_NS             # in the window, gate high
+    assert per_us(82, 99) < 3                                      # gate high, out of the window
+
+
 @pytest.mark.parametrize("line", ["xtop.xin.n 0.5 2.0 0.4 1.5", "xtop.xin.n 0.5 2.0 1.0", "xtop.xin.n 1 2 1.5 1.5",
                                   "xtop.xin.n 0.5 2.0*vdd 1.0 1.5", "xtop.xin.n 0.5*vs 2*vdd - -",
-                                  "xtop.xin.n 0.5*2 2 - -", "xtop.xin.n 0.5 2*Vdd - -"])
+                                  "xtop.xin.n 0.5*2 2 - -", "xtop.xin.n 0.5 2*Vdd - -",
+                                  "xtop.xin.n 0.5 2.0 1.0 1.5 gate", "xtop.xin.n 0.5 2.0 1.0 1.5 gate high"])
 def test_bad_table_lines_stop(tmp_path, line):
     table = tmp_path / "table.txt"
     table.write_text(line + "\n")
@@ -87,7 +103,7 @@ def test_coarse_only_lines(tmp_path):
     table = tmp_path / "table.txt"
     table.write_text("xtop.xin.n 0.5 2.0 - -\nxtop.xin.m 0.5 2.0 1.0 1.5\n")
     probes = step_guard.read_table(table)
-    assert probes[0][2] is None and probes[1][2] == ((1.0, None), (1.5, None))
+    assert probes[0][2] is None and probes[1][2] == ((1.0, None), (1.5, None)) and probes[1][3] is None
     text = step_guard.guard(probes, "test")
     assert "guard_fine0l" not in text and "guard_fine1l" in text
 

@@ -13,7 +13,9 @@ decision is not known in advance, so the marks of tools/edge_marks.py cannot cov
 Each TABLE line names a node (a flattened instance path such as xdut.xpwr.xms.sn) and two
 windows, coarse and fine: LO HI LO HI, or LO HI - - for a coarse window alone. A level is in
 volts (0.3) or a fraction of one of the deck's parameters (0.25*vdd), so that a window follows
-the supply of the stage that the node drives; the four levels of a line share one scale.
+the supply of the stage that the node drives; the four levels of a line share one scale. A
+line may end in GATE LEVEL: its windows count only while node GATE is above LEVEL, for a node
+that rests inside its window outside the phase in which it decides.
 XSPICE adc_bridges watch every node; while any node is inside its coarse window a gated
 XSPICE ring toggles every COARSE_NS, and while any is inside its fine window a second one
 toggles every FINE_NS instead. A dac_bridge turns each toggle into a breakpoint on a node of
@@ -45,12 +47,13 @@ def read_table(path):
         line = line.split("#", 1)[0].split()
         if not line:
             continue
-        if len(line) != 5:
-            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI")
-        node, *levels = line
+        if len(line) not in (5, 7):
+            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI [GATE LEVEL]")
+        node, levels = line[0], line[1:5]
         try:
             coarse = (read_level(levels[0]), read_level(levels[1]))
             fine = None if levels[2:] == ["-", "-"] else (read_level(levels[2]), read_level(levels[3]))
+            gate = (line[5], read_level(line[6])) if len(line) == 7 else None
         except ValueError:
             sys.exit(f"{path}:{number}: expected NODE LO HI LO HI or NODE LO HI - -, levels as 0.3 or 0.25*vdd")
         scales = {level[1] for window in (coarse, fine) if window for level in window}
@@ -59,7 +62,7 @@ def read_table(path):
         (coarse_lo, _), (coarse_hi, _) = coarse
         if not coarse_lo < coarse_hi or (fine and not coarse_lo <= fine[0][0] < fine[1][0] <= coarse_hi):
             sys.exit(f"{path}:{number}: the fine window must lie inside the coarse one")
-        probes.append((node, coarse, fine))
+        probes.append((node, coarse, fine, gate))
     if not probes:
         sys.exit(f"{path}: no probe")
     return probes
@@ -80,8 +83,12 @@ def guard(probes, command, from_us=None):
     levels = set()
     windows = {"coarse": [], "fine": []}
 
-    # windows: the two thresholds of each, XOR-ed
-    for index, (node, coarse, fine) in enumerate(probes):
+    # windows: the two thresholds of each, XOR-ed, and AND-ed with a gate where there is one
+    for index, (node, coarse, fine, gate) in enumerate(probes):
+        if gate:
+            gate_node, gate_level = gate
+            lines.append(f"aguard_gate{index} [{gate_node}] [guard_gate{index}] {threshold_model(gate_level)}")
+            levels.add(gate_level)
         for kind, window in (("coarse", coarse), ("fine", fine)):
             if window is None:
                 continue
@@ -89,7 +96,11 @@ def guard(probes, command, from_us=None):
             tag = f"guard_{kind}{index}"
             lines.append(f"a{tag}l [{node}] [{tag}l] {threshold_model(low)}")
             lines.append(f"a{tag}h [{node}] [{tag}h] {threshold_model(high)}")
-            lines.append(f"a{tag}w [{tag}l {tag}h] {tag}w guard_xor")
+            if gate:
+                lines.append(f"a{tag}x [{tag}l {tag}h] {tag}x guard_xor")
+                lines.append(f"a{tag}w [{tag}x guard_gate{index}] {tag}w guard_and")
+            else:
+                lines.append(f"a{tag}w [{tag}l {tag}h] {tag}w guard_xor")
             windows[kind].append(f"{tag}w")
             levels.update((low, high))
 
@@ -125,6 +136,7 @@ def guard(probes, command, from_us=None):
                      "rise_delay=1n fall_delay=1n)")
     lines.append(".model guard_xor d_xor(rise_delay=1n fall_delay=1n)")
     lines.append(".model guard_or  d_or(rise_delay=1n fall_delay=1n)")
+    lines.append(".model guard_and d_and(rise_delay=1n fall_delay=1n)")
     lines.append(".model guard_buffer d_buffer(rise_delay=1n fall_delay=1n)")
     lines.append(".model guard_inverter d_inverter(rise_delay=1n fall_delay=1n)")
     lines.append(f".model guard_ring_coarse d_nand(rise_delay={COARSE_NS}n fall_delay={COARSE_NS}n)")
