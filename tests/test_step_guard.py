@@ -67,24 +67,30 @@ def test_dense_only_inside_windows(tmp_path, windows):
     assert abs(volts[-1] - plain[-1]) < 1e-6   # the guarded node is not loaded
 
 
-def test_gate_holds_the_windows_shut(tmp_path):
+@pytest.mark.parametrize("gates, open_us, shut_us", [
+    ("gate>0.5*scale", (62, 78), (25, 58)),                       # window 20 to 80 us, gate high from 60 us
+    ("gate<0.5*scale", (25, 58), (62, 78)),
+    ("gate>0.5*scale in>1.75", (72, 78), (62, 68)),                # and the ramp past 1.75 V (70 us)
+])
+def test_gates_hold_the_windows_shut(tmp_path, gates, open_us, shut_us):
     table = tmp_path / "table.txt"
-    table.write_text("xtop.xin.n  0.5 2.0  0.5 2.0  gate 0.5*scale\n")   # window 20 to 80 us, gate from 60 us
+    table.write_text(f"xtop.xin.n  0.5 2.0  0.5 2.0  {gates}\n")
     times, _ = run(tmp_path, step_guard.guard(step_guard.read_table(table), "test"), "gated")
 
     def per_us(start_us, end_us):
         inside = (times > start_us * 1e-6) & (times < end_us * 1e-6)
         return np.count_nonzero(inside) / (end_us - start_us)
 
-    assert per_us(25, 58) < 3                                      # in the window, gate low
-    assert per_us(62, 78) > 0.9e3 / step_guard.FINE_NS             # in the window, gate high
-    assert per_us(82, 99) < 3                                      # gate high, out of the window
+    assert per_us(*shut_us) < 3
+    assert per_us(*open_us) > 0.9e3 / step_guard.FINE_NS
+    assert per_us(82, 99) < 3                                      # out of the window
 
 
 @pytest.mark.parametrize("line", ["xtop.xin.n 0.5 2.0 0.4 1.5", "xtop.xin.n 0.5 2.0 1.0", "xtop.xin.n 1 2 1.5 1.5",
                                   "xtop.xin.n 0.5 2.0*vdd 1.0 1.5", "xtop.xin.n 0.5*vs 2*vdd - -",
                                   "xtop.xin.n 0.5*2 2 - -", "xtop.xin.n 0.5 2*Vdd - -",
-                                  "xtop.xin.n 0.5 2.0 1.0 1.5 gate", "xtop.xin.n 0.5 2.0 1.0 1.5 gate high"])
+                                  "xtop.xin.n 0.5 2.0 1.0 1.5 gate", "xtop.xin.n 0.5 2.0 1.0 1.5 gate>high",
+                                  "xtop.xin.n 0.5 2.0 1.0 1.5 gate=0.5", "xtop.xin.n 0.5 2.0 1.0 1.5 >0.5"])
 def test_bad_table_lines_stop(tmp_path, line):
     table = tmp_path / "table.txt"
     table.write_text(line + "\n")
@@ -103,7 +109,7 @@ def test_coarse_only_lines(tmp_path):
     table = tmp_path / "table.txt"
     table.write_text("xtop.xin.n 0.5 2.0 - -\nxtop.xin.m 0.5 2.0 1.0 1.5\n")
     probes = step_guard.read_table(table)
-    assert probes[0][2] is None and probes[1][2] == ((1.0, None), (1.5, None)) and probes[1][3] is None
+    assert probes[0][2] is None and probes[1][2] == ((1.0, None), (1.5, None)) and probes[1][3] == []
     text = step_guard.guard(probes, "test")
     assert "guard_fine0l" not in text and "guard_fine1l" in text
 

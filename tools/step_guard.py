@@ -14,8 +14,8 @@ Each TABLE line names a node (a flattened instance path such as xdut.xpwr.xms.sn
 windows, coarse and fine: LO HI LO HI, or LO HI - - for a coarse window alone. A level is in
 volts (0.3) or a fraction of one of the deck's parameters (0.25*vdd), so that a window follows
 the supply of the stage that the node drives; the four levels of a line share one scale. A
-line may end in GATE LEVEL: its windows count only while node GATE is above LEVEL, for a node
-that rests inside its window outside the phase in which it decides.
+line may end in gates, NODE>LEVEL or NODE<LEVEL: its windows count only while every gate
+holds, for a node that rests inside its window outside the phase in which it decides.
 XSPICE adc_bridges watch every node; while any node is inside its coarse window a gated
 XSPICE ring toggles every COARSE_NS, and while any is inside its fine window a second one
 toggles every FINE_NS instead. A dac_bridge turns each toggle into a breakpoint on a node of
@@ -41,28 +41,37 @@ def read_level(text):
     return float(match[1]), match[2]
 
 
+def read_gate(text):
+    """(node, '>' or '<', level) of a gate written NODE>LEVEL or NODE<LEVEL."""
+    match = re.fullmatch(r"([^<>]+)([<>])(.+)", text)
+    if not match:
+        raise ValueError(text)
+    return match[1], match[2], read_level(match[3])
+
+
 def read_table(path):
     probes = []
     for number, line in enumerate(open(path), 1):
         line = line.split("#", 1)[0].split()
         if not line:
             continue
-        if len(line) not in (5, 7):
-            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI [GATE LEVEL]")
+        if len(line) < 5:
+            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI [NODE>LEVEL ...]")
         node, levels = line[0], line[1:5]
         try:
             coarse = (read_level(levels[0]), read_level(levels[1]))
             fine = None if levels[2:] == ["-", "-"] else (read_level(levels[2]), read_level(levels[3]))
-            gate = (line[5], read_level(line[6])) if len(line) == 7 else None
+            gates = [read_gate(text) for text in line[5:]]
         except ValueError:
-            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI or NODE LO HI - -, levels as 0.3 or 0.25*vdd")
+            sys.exit(f"{path}:{number}: expected NODE LO HI LO HI or NODE LO HI - -, levels as 0.3 or "
+                     "0.25*vdd, gates as NODE>LEVEL or NODE<LEVEL")
         scales = {level[1] for window in (coarse, fine) if window for level in window}
         if len(scales) != 1:
             sys.exit(f"{path}:{number}: the levels of a line must share one scale")
         (coarse_lo, _), (coarse_hi, _) = coarse
         if not coarse_lo < coarse_hi or (fine and not coarse_lo <= fine[0][0] < fine[1][0] <= coarse_hi):
             sys.exit(f"{path}:{number}: the fine window must lie inside the coarse one")
-        probes.append((node, coarse, fine, gate))
+        probes.append((node, coarse, fine, gates))
     if not probes:
         sys.exit(f"{path}: no probe")
     return probes
@@ -83,11 +92,13 @@ def guard(probes, command, from_us=None):
     levels = set()
     windows = {"coarse": [], "fine": []}
 
-    # windows: the two thresholds of each, XOR-ed, and AND-ed with a gate where there is one
-    for index, (node, coarse, fine, gate) in enumerate(probes):
-        if gate:
-            gate_node, gate_level = gate
-            lines.append(f"aguard_gate{index} [{gate_node}] [guard_gate{index}] {threshold_model(gate_level)}")
+    # windows: the two thresholds of each, XOR-ed, and AND-ed with the gates where there are any
+    for index, (node, coarse, fine, gates) in enumerate(probes):
+        gate_nets = []
+        for number, (gate_node, sense, gate_level) in enumerate(gates):
+            net = f"guard_gate{index}_{number}"
+            lines.append(f"a{net} [{gate_node}] [{net}] {threshold_model(gate_level)}")
+            gate_nets.append(net if sense == ">" else f"~{net}")
             levels.add(gate_level)
         for kind, window in (("coarse", coarse), ("fine", fine)):
             if window is None:
@@ -96,9 +107,9 @@ def guard(probes, command, from_us=None):
             tag = f"guard_{kind}{index}"
             lines.append(f"a{tag}l [{node}] [{tag}l] {threshold_model(low)}")
             lines.append(f"a{tag}h [{node}] [{tag}h] {threshold_model(high)}")
-            if gate:
+            if gate_nets:
                 lines.append(f"a{tag}x [{tag}l {tag}h] {tag}x guard_xor")
-                lines.append(f"a{tag}w [{tag}x guard_gate{index}] {tag}w guard_and")
+                lines.append(f"a{tag}w [{tag}x {' '.join(gate_nets)}] {tag}w guard_and")
             else:
                 lines.append(f"a{tag}w [{tag}l {tag}h] {tag}w guard_xor")
             windows[kind].append(f"{tag}w")
