@@ -100,8 +100,8 @@ xdut pt_p pt_n lx_p lx_n vs vdd 0 ibias clk clk_req rst_n
 set num_threads=1
 * ngspice sets trtol to 1 when XSPICE devices are present. 50 loosens the time-step control
 * of charge truncation alone (Newton keeps reltol=1e-4): a flip costs ~1,100 time points
-* instead of ~1,950 at 7, and the first two flips' efficiencies agree with trtol 7 to 0.05 %;
-* the comparison with a whole run at TMAX 0.2 us is not made yet (doc/notes/system-cpu.md).
+* instead of ~1,950 at 7; a whole run at tt with TMAX 0.2 us and trtol 7 gave the same net
+* power to 0.02 % and every row the same verdict (doc/notes/system-cpu.md).
 * reltol=1e-3 stopped at PKDET's first decision (same note).
 set xtrtol=50
 set wr_singlescale

@@ -11,20 +11,21 @@ period after each flip, so that the transducer voltage is held at its optimum (r
 Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE Transactions
 on Power Electronics 41(4), 2025, sections II to V).
 
-**Status: every block on transistors; the whole circuit runs from power-up at tt through
-transfers and flips, but no whole-circuit row is measured in CI yet.** The sequencer runs in
-the whole-circuit bench as XSPICE gates of its synthesised netlist behind the kit's port cells
-on transistors, the LX nodes are parked between switch phases, and a VDD-good detector holds
-the drivers safe while VDD rises. The V_DDA selector turns over slowly by design, and the bench
-holds the time step to 100 ns while a slow comparator decides (tools/step_guard.py): without
-both, ngspice stopped where V_H first passed V_S (doc/notes/system-maxsel-stop.md). The circuit
-powers up, flips at every peak, and from half period 3 on makes three transfers a half period
-with DCDC_EN high from a quarter period after each flip; outside CI it ran all six cycles at
-ss_cold, ss_hot and ff_hot (figures below), past 25 ms at tt, and stopped at 18 ms at ff_cold.
-A whole run takes 65 to 75 minutes of CPU a corner against the architecture's 20 minutes
-(doc/notes/system-cpu.md), so in `signoff run` each corner's run ends at that budget or
-earlier, before any figure. Every row not met stands in signoff/pending with its best figure, and
-`signoff run` ends SIGNOFF OPEN.
+**Status: every block on transistors; the whole circuit runs from power-up through six cycles
+at tt, ss_cold and ff_cold and at the stretch point, and stops before the end at ss_hot and
+ff_hot.** The sequencer runs in the whole-circuit bench as XSPICE gates of its synthesised
+netlist behind the kit's port cells on transistors, the LX nodes are parked between switch
+phases, and a VDD-good detector holds the drivers safe while VDD rises. The V_DDA selector
+turns over slowly by design, and the bench holds the time step to 100 ns while a slow
+comparator decides (tools/step_guard.py, windows that follow each corner's supplies). The
+circuit powers up, flips once in every half period, and from half period 3 on makes three
+transfers a half period with DCDC_EN high from a quarter period after each flip; at tt it
+delivers 8.73 uW net into C_S (control power, the sequencer's share included, 0.32 uW). At
+ss_hot and ff_hot ngspice stops with 'timestep too small' at a comparator's decision, a
+different one with each change tried (doc/notes/system-corner-stops.md), and a whole run
+takes 25 to 40 minutes of CPU a corner against the architecture's goal of 20
+(doc/notes/system-cpu.md). Every row not met stands in signoff/pending with its best figure,
+and `signoff run` ends SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -69,10 +70,9 @@ earlier, before any figure. Every row not met stands in signoff/pending with its
 All figures are from the schematic (no block is drawn yet). Rows marked `signoff run` come from
 the whole `signoff run signoff/himmel_flip.toml`; "sim" rows from `signoff sim
 signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while designing; rows
-marked "outside CI" from the whole-circuit deck run by hand (the bench's deck with its points
-streamed to a raw file and measured by himmel_flip/measure.py, doc/notes/system-cpu.md;
-"earlier start" is the deck with C_S and V_DDA at V_S from t = 0; the six-cycle runs used the
-step guard's first table, the tt run the present one). The five-corner rows of benches ls, powerup and pwrstage were made with the
+marked "outside CI" from the bench's own script (benches/system.py) run by hand with each
+corner's header, several runs side by side (doc/notes/system-cpu.md). The five-corner rows of
+benches ls, powerup and pwrstage were made with the
 earlier, fast-latch V_DDA selector; with the present one, tt gives park gap 0.51 ns, PMOS to
 park 2.22 ns, A to B 2.92 and 3.18 ns, 81 uA from V_S at power-up, flip 0.7345 and transfer
 90.0 % (sim), and ss_cold gives A to B 5.22 and 5.56 ns, over the 5 ns limit (sim and CI;
@@ -94,17 +94,19 @@ signoff/pending). Rows of the specification that have no figure yet are in signo
 | flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
 | transfer efficiency, power stage alone | pwrstage, tt, sim | 90.0 % | >= 85 % |
 | LX after the flip into the park | pwrstage, tt, sim | 1.7 mV | <= 0.3 V (own row, whole circuit) |
-| whole circuit, six cycles: duty; flip efficiency | system, ss_cold / ss_hot / ff_hot, outside CI | 48.87 to 48.88 / 48.92 to 48.93 / 49.06 to 49.07 %; 0.7225 to 0.7230 / 0.6959 to 0.6964 / 0.7407 to 0.7410 | 47 to 53 %; >= 0.70 |
-| whole circuit, six cycles: transfer efficiency; peak V_PT | same runs | 88.37 to 88.56 / 86.85 to 87.00 / 88.24 to 88.40 %; 2.52 / 2.43 / 2.56 V | >= 85 %; <= 3.3 V |
-| whole circuit, six cycles: net power less the sequencer's share; analog control power | same runs | 8.57 / 7.53 / 8.50 uW; 0.17 / 0.18 / 0.57 uW | net >= 4 uW; control <= 2.4 uW |
-| whole circuit, six cycles: V_DDA margin; PT in reset; LX in the park | same runs | -0.123 / -0.122 / -0.470 V; 151 / 81 / 151 mV; 3.5 / 4.7 / 3.8 mV | >= -0.1 V; <= 0.1 V; <= 0.3 V |
-| whole circuit at tt to 25 ms: flips; transfers; V_DDA margin; PT in reset | system, tt, outside CI | 0.7514, then 0.7324 to 0.7327; 88.2 to 88.5 %; -0.490 V; 79.5 mV | >= 0.70; >= 85 %; >= -0.1 V; <= 0.1 V |
-| whole circuit at tt, half periods 5 to 7: power into C_S; analog control power | system, tt, outside CI, earlier start (to 29.6 ms) | 9.03 uW; 0.20 uW | net >= 6 uW |
+| whole circuit, six cycles: duty; flip efficiency | system, tt / ss_cold / ff_cold, outside CI (commit 44a6c9c's deck, nine runs side by side) | 48.94 to 48.96 / 48.87 to 48.88 / 48.97 to 49.00 %; 0.7327 to 0.7330 / 0.7224 to 0.7228 / 0.7688 to 0.7691 | 47 to 53 %; >= 0.70 |
+| whole circuit, six cycles: transfer efficiency; peak V_PT | same runs | 88.40 to 88.49 / 88.39 to 88.49 / 90.24 to 90.33 %; 2.55 / 2.52 / 2.70 V | >= 85 %; <= 3.3 V |
+| whole circuit, six cycles: net power into C_S; control power, the sequencer's share included | same runs | 8.73 / 8.51 / 9.74 uW; 0.32 / 0.24 / 0.44 uW | net >= 6 uW at tt, >= 4 uW; control <= 2.4 uW |
+| whole circuit, six cycles: flips in each half period; first half period with DCDC_EN | same runs | 1 in each of the twelve; 3 | 1; 3 |
+| whole circuit, six cycles: V_DDA margin; PT in reset; LX in the park | same runs | -0.469 / -0.123 / -0.436 V; 79.5 / 150 / 113 mV; 3.4 / 3.3 / 2.8 mV | >= -0.1 V; <= 0.1 V; <= 0.3 V |
+| whole circuit, six cycles: highest and lowest node | same runs | 2.59 / 2.56 / 2.70 V; -0.39 / -0.46 / -0.57 V | <= 3.6 V; >= -0.8 V |
+| whole circuit at the stretch point (ss_hot, V_OC 0.4 V): net power; flip efficiency | system, same kind of run | -110 uW (each B phase ends on its time-out: design review DR-23); 0.706 to 0.714 | > 0 (stretch) |
+| whole circuit at ss_hot and ff_hot | system, same kind of run | 'timestep too small' at 45.33 ms and 21.43 ms (best figures of earlier runs in signoff/pending) | six cycles |
 | V_DDA droop, worst edge; margin, fast ramp / 130 Hz; current | maxsel, tt, sim | 0.356 V; -0.307 / -0.052 V; 31 nA | <= 0.2 V; >= -0.1 V |
 | ZCD delay; offset | zcd, tt / ss_cold, sim | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
 | sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
 | sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |
-| CPU of system, six cycles | system, ss_cold / ss_hot / ff_hot, outside CI (several runs side by side on eight cores) | 3,973 / 3,900 / 4,512 s (~31.9 ms a point, ~11,000 points a half period) | <= 20 minutes |
+| CPU of system, six cycles | system, tt / ss_cold / ff_cold / stretch point, outside CI (commit 44a6c9c's deck, nine runs side by side) | 2,073 / 1,888 / 2,433 / 1,883 s (~139,000 points at tt) | goal <= 20 minutes |
 
 ## Tools this project needs
 

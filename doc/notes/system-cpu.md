@@ -68,6 +68,63 @@ guard runs only while a comparator is within 0.3 V of its threshold, at one brea
 100 ns; its share of the events' points was not separated from theirs. The power-up's marks
 (every 20 ns over 0 to 34 us) and the release at 60 us make up most of the first 0.1 ms.
 
+## Whole runs to the end, windows following the supplies
+
+With the step guard's windows as fractions of each corner's vdd or vs (no node resting at a
+rail sits inside one, so the quiet build-up runs at exactly one point a microsecond, TMAX),
+runs of the deck outside signoff by `benches/system.py` with each corner's header, one thread
+each. CPU is the run's user and system time (`cpu_system_s`), with the cores shared:
+
+| run | points | CPU | note |
+|---|---|---|---|
+| commit 44a6c9c, tt | 139,161 | 2,073 s | nine runs side by side on eight cores |
+| same, ss_cold | 125,366 | 1,888 s | |
+| same, ff_cold | 155,109 | 2,433 s | |
+| same, stretch point (ss_hot, V_OC 0.4 V) | 131,110 | 1,883 s | |
+| same, ss_hot | 124,552 to 45.33 ms | ~2,000 s | stopped (system-corner-stops.md) |
+| same, ff_hot | 70,710 to 21.43 ms | 1,202 s | stopped |
+| commit 745b94b's table, tt | ~138,000 | 1,595 s | six runs side by side |
+| same, ss_cold / stretch point | | 1,498 / 1,469 s | |
+| commit 8290fab's table, trtol 7, tt | ~175,000 | 2,816 s | oversubscribed cores |
+
+A point costs ~11.6 ms with six runs on eight cores and ~15 ms with nine. Where they go at tt
+(~138,000 points): ~9,000 in the first 0.1 ms (power-up marks every 20 ns to 34 us, the
+release at 60 us), ~1 a microsecond in the quiet spells (~40,000), ~1,500 to 2,200 a flip
+(twelve), ~1,600 a transfer (thirty from half period 3 on), and the guard's breakpoints while
+a slow comparator decides. The goal of 20 minutes of CPU a corner is missed by ~30 % at the
+best rate measured (1,469 to 1,595 s); TMAX 2 us would take ~14 % of the points away (quiet
+spells), but a run at TMAX 2 us stopped at tt (13.75 ms, system-corner-stops.md), so TMAX
+stays 1 us.
+
+The truncation tolerance against the figures, tt, the deck at trtol 50 (commit 745b94b's
+table) and at trtol 7 (commit 8290fab's table, which differs in the guard alone): net power 8.800 against 8.812 uW (less the sequencer's share), flip
+efficiencies within 0.0001, transfer efficiencies within ~0.1 %-point, duty identical to the
+printed digits.
+
+The reference run: the same deck at tt (commit 44a6c9c) with TMAX 0.2 us and trtol 7
+(ngspice's usual truncation tolerance), reltol 1e-4 as always, outside signoff, run to the end:
+364,094 points, 4,482 s of CPU, against the final settings (TMAX 1 us, trtol 50; 139,161
+points, 2,073 s, run alongside it):
+
+| figure (six cycles, tt) | final settings | reference | largest difference |
+|---|---|---|---|
+| net power into C_S | 8.7335 uW | 8.7320 uW | 0.02 % |
+| control power (sequencer's share included) | 0.32093 uW | 0.32092 uW | |
+| flip efficiency, twelve flips | 0.73265 to 0.73303 | 0.73258 to 0.73291 | 0.00013 |
+| transfer efficiency, thirty transfers | 88.39 to 88.49 % | 88.05 to 88.47 % | 0.41 %-point |
+| duty, six half periods | 48.944 to 48.963 % | 48.941 to 48.953 % | 0.012 %-point |
+| flip lag | 4.389 to 4.399 deg | 4.387 to 4.396 deg | 0.012 deg |
+| peak V_PT; highest node | 2.5504; 2.5894 V | 2.5502; 2.5892 V | |
+| lowest node | -0.386 V | -0.390 V | 4 mV |
+| V_DDA margin | -0.469 V | -0.492 V | 23 mV |
+| PT in reset; LX in the park | 79.50 mV; 3.40 mV | 79.49 mV; 3.35 mV | |
+| energy from V_S outside the transfers' B phases | 7.53 nJ | 7.77 nJ | 3 % |
+| flips per half period; first half period with DCDC_EN; clock edges | 1 in all twelve; 3; 2,004 | the same | |
+
+Every row's verdict is the same in both runs. The V_DDA margin (its least value, on A's
+opening edge, a ~0.2 us droop) and a transfer's efficiency (one transfer's energy balance over
+~1 us of edges) move most with the step; both stay on the same side of their limits.
+
 ## In CI
 
 The last `signoff run` before the bench's PT loads to ground were added ran all five corners

@@ -1,0 +1,45 @@
+# Whole circuit: stops at the corners that move with every change
+
+**Seen:** the deck of bench `system` run to its end (46.61 ms, six cycles) at the five corners
+and the stretch point, outside signoff (one thread each, six to nine runs side by side on
+eight cores, `benches/system.py` with each corner's header). With the step guard's windows
+following the corner's supplies, tt, ss_cold and the stretch point ran to the end with each
+table at TMAX 1 us, trtol 50 and 100 ns breakpoints; the other corners stopped with 'timestep too small', each
+time somewhere else, and a change anywhere (a guard window, TMAX, trtol) moved every stop:
+
+| configuration (TMAX 1 us, trtol 50 unless named) | ran to the end | stopped |
+|---|---|---|
+| guard windows as fractions of vdd and vs, PT's comparator not yet watched (a working state before commit 745b94b) | tt, ss_cold, stretch | ss_hot 11.713 ms (PT's polarity comparator deciding in a flip, steps up to 0.2 us); ff_hot 13.641 ms (VMTH's comparator output turning over, steps of 10 to 40 ns); ff_cold 25.688 ms (a ZCD's last stage leaving its rail at 5 V/us, steps of 25 to 50 ns) |
+| output stages watched from 3 % off their rails, PT's comparator watched while A is closed (commit 8290fab) | tt, ss_cold, stretch | ss_hot 21.37 ms (VMTH's tracker moving after a transfer, steps of ~0.85 us with every guarded node outside its window); ff_cold 10.937 ms (VMTH's comparator turning over, steps of 2 to 17 ns); ff_hot 17.58 ms (PKDET's comparator's second stage falling at 5 V/us) |
+| the same, TMAX 2 us | ff_hot (146,000 points) | tt 34.77 ms, near a flip |
+| the same, trtol 7 | tt, ss_hot, stretch | ff_cold 11.69 ms ('trouble with node xdut.ref2'); ss_cold 30.93 ms; ff_hot 36.71 ms ('trouble with node xdut.xpk.xtr.trkb') |
+| the same, itl4 500, ff_cold | | 9.80 ms |
+| PT's comparator watched while SP and SN are both open (commit 44a6c9c) | tt, ss_cold, ff_cold, stretch | ff_hot 21.430 ms (half period 6, near its first transfer); ss_hot 45.334 ms (half period 12, among its transfers) |
+| the same, TMAX 2 us, tt | | 13.746 ms (half period 4, among its transfers) |
+| the same, the guard's coarse breakpoints every 50 ns instead of 100 ns | ss_hot, stretch | tt 46.308 ms and ff_hot 46.290 ms (both at the last flip); ss_cold 21.789 ms; ff_cold 29.030 ms |
+
+In every stop the step fell from nanoseconds to ~1e-18 s within one event; 'cause
+unrecorded' (no node named) in most of them.
+
+**Cause (as far as found):** read in ngspice's source (the transient loop, Newton's
+iteration and the OSDI load): after a Newton failure the step is cut by eight and Newton starts
+again from the failed step's last iterate, and the OSDI models (the kit's PSP among them)
+evaluate at that iterate as it is, with no prediction from past time points and no limiting of
+their own. A debug build of PSP showed such iterates at tens to hundreds of volts on the
+selector's latch, PKDET's and VMTH's comparators and the port cells
+(system-maxsel-stop.md, system-powerup-steps.md); once one is not pulled back, every retry
+fails. Which decision meets such a failure depends on the whole history of steps, so any
+change moves the stops: the step guard makes a failure less likely at the decisions it sees,
+but does not remove it. The fast corners meet it most (higher gain in each comparator's last
+stages at the same nA bias).
+
+**Fix:** not found yet. The guard, the windows that follow the supplies, and the gates that keep
+it quiet while a node rests mid-rail (PT's comparator) are kept: with them tt, ss_cold and the
+stretch point run to the end at ~1 point a microsecond in the quiet build-up, and with commit
+44a6c9c's table ff_cold too. Raising itl4 and tightening trtol did not help, TMAX 2 us gave a
+stop at tt, and coarse breakpoints every 50 ns traded the stops at ss_hot and ff_hot for four
+others, so the guard stays at 100 ns. Not tried yet: capacitance
+in the cells on the comparators' nA nodes (a design change that slows each decision and must
+be judged in the block benches; an experiment with bench capacitors of 100 fF on eleven such
+nodes met a new stop in the level shifters during power-up at ff_cold). The corners that stop
+stand in signoff/pending with the stop and the best figures.
