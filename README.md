@@ -23,7 +23,7 @@ transfers a half period with DCDC_EN high from a quarter period after each flip;
 delivers 8.73 uW net into C_S (control power, the sequencer's share included, 0.32 uW). At
 ss_hot and ff_hot ngspice stops with 'timestep too small' at a comparator's decision, a
 different one with each change tried (doc/notes/system-corner-stops.md), and a whole run
-takes 25 to 40 minutes of CPU a corner against the architecture's goal of 20
+takes 28 to 37 minutes of CPU a corner in CI against the architecture's goal of 20
 (doc/notes/system-cpu.md). Every row not met stands in signoff/pending with its best figure,
 and `signoff run` ends SIGNOFF OPEN.
 
@@ -94,19 +94,19 @@ signoff/pending). Rows of the specification that have no figure yet are in signo
 | flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
 | transfer efficiency, power stage alone | pwrstage, tt, sim | 90.0 % | >= 85 % |
 | LX after the flip into the park | pwrstage, tt, sim | 1.7 mV | <= 0.3 V (own row, whole circuit) |
-| whole circuit, six cycles: duty; flip efficiency | system, tt / ss_cold / ff_cold, outside CI (commit 44a6c9c's deck, nine runs side by side) | 48.94 to 48.96 / 48.87 to 48.88 / 48.97 to 49.00 %; 0.7327 to 0.7330 / 0.7224 to 0.7228 / 0.7688 to 0.7691 | 47 to 53 %; >= 0.70 |
+| whole circuit, six cycles: duty; flip efficiency | system, tt / ss_cold / ff_cold, `signoff run` (CI of commit 67a590a in a fresh clone; runs of the same deck outside CI gave the same figures) | 48.94 to 48.96 / 48.87 to 48.88 / 48.97 to 49.00 %; 0.7327 to 0.7330 / 0.7224 to 0.7228 / 0.7688 to 0.7691 | 47 to 53 %; >= 0.70 |
 | whole circuit, six cycles: transfer efficiency; peak V_PT | same runs | 88.40 to 88.49 / 88.39 to 88.49 / 90.24 to 90.33 %; 2.55 / 2.52 / 2.70 V | >= 85 %; <= 3.3 V |
 | whole circuit, six cycles: net power into C_S; control power, the sequencer's share included | same runs | 8.73 / 8.51 / 9.74 uW; 0.32 / 0.24 / 0.44 uW | net >= 6 uW at tt, >= 4 uW; control <= 2.4 uW |
 | whole circuit, six cycles: flips in each half period; first half period with DCDC_EN | same runs | 1 in each of the twelve; 3 | 1; 3 |
 | whole circuit, six cycles: V_DDA margin; PT in reset; LX in the park | same runs | -0.469 / -0.123 / -0.436 V; 79.5 / 150 / 113 mV; 3.4 / 3.3 / 2.8 mV | >= -0.1 V; <= 0.1 V; <= 0.3 V |
 | whole circuit, six cycles: highest and lowest node | same runs | 2.59 / 2.56 / 2.70 V; -0.39 / -0.46 / -0.57 V | <= 3.6 V; >= -0.8 V |
-| whole circuit at the stretch point (ss_hot, V_OC 0.4 V): net power; flip efficiency | system, same kind of run | -110 uW (each B phase ends on its time-out: design review DR-23); 0.706 to 0.714 | > 0 (stretch) |
-| whole circuit at ss_hot and ff_hot | system, same kind of run | 'timestep too small' at 45.33 ms and 21.43 ms (best figures of earlier runs in signoff/pending) | six cycles |
+| whole circuit at the stretch point (ss_hot, V_OC 0.4 V): net power; flip efficiency | system, same CI run | -110 uW (each B phase ends on its time-out: design review DR-23); 0.706 to 0.714 | >= 0.001 uW (stretch) |
+| whole circuit at ss_hot and ff_hot | system, same CI run | 'timestep too small' at 45.33 ms and 21.43 ms (best figures of earlier runs in signoff/pending) | six cycles |
 | V_DDA droop, worst edge; margin, fast ramp / 130 Hz; current | maxsel, tt, sim | 0.356 V; -0.307 / -0.052 V; 31 nA | <= 0.2 V; >= -0.1 V |
 | ZCD delay; offset | zcd, tt / ss_cold, sim | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
 | sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
 | sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |
-| CPU of system, six cycles | system, tt / ss_cold / ff_cold / stretch point, outside CI (commit 44a6c9c's deck, nine runs side by side) | 2,073 / 1,888 / 2,433 / 1,883 s (~139,000 points at tt) | goal <= 20 minutes |
+| CPU of system, six cycles | system, tt / ss_cold / ff_cold / stretch point, `signoff run` (same CI run, its six runs side by side with the other benches on eight cores) | 1,842 / 1,673 / 2,231 / 1,698 s (139,161 points at tt)  | goal <= 20 minutes |
 
 ## Tools this project needs
 

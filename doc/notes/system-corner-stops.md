@@ -16,10 +16,26 @@ time somewhere else, and a change anywhere (a guard window, TMAX, trtol) moved e
 | the same, itl4 500, ff_cold | | 9.80 ms |
 | PT's comparator watched while SP and SN are both open (commit 44a6c9c) | tt, ss_cold, ff_cold, stretch | ff_hot 21.430 ms (half period 6, near its first transfer); ss_hot 45.334 ms (half period 12, among its transfers) |
 | the same, TMAX 2 us, tt | | 13.746 ms (half period 4, among its transfers) |
-| the same, the guard's coarse breakpoints every 50 ns instead of 100 ns | ss_hot, stretch | tt 46.308 ms and ff_hot 46.290 ms (both at the last flip); ss_cold 21.789 ms; ff_cold 29.030 ms |
+| commit 44a6c9c's table with 20 ns steps on PKDET's and VMTH's second stages over 0.25 to 1.2 VDD and 0.25 to 0.97 VDD (against the ff_hot stop below) | | ff_hot 1.005 ms (PT's comparator after reset: its first inverter creeping from 0.02 to 0.59 V and its second leaving VDD in 1 us steps, the guard gated off while SP or SN is closed); ff_cold 9.803 ms; the other four stopped by hand at 11 ms |
+| the same, and PT's comparator's second inverter watched (coarse, 0.10 to 0.90 VDD, not gated) | | ff_hot 1.005 ms again, at the same time point: that inverter was still above its window at the last accepted point; the others stopped by hand at 11 to 13 ms |
+| commit 44a6c9c's table, the guard's coarse breakpoints every 50 ns instead of 100 ns | ss_hot, stretch | tt 46.308 ms and ff_hot 46.290 ms (both at the last flip); ss_cold 21.789 ms; ff_cold 29.030 ms |
 
 In every stop the step fell from nanoseconds to ~1e-18 s within one event; 'cause
-unrecorded' (no node named) in most of them.
+unrecorded' (no node named) in most of them. The stops are repeatable: the CI run of commit
+67a590a stopped at the same times at ss_hot and ff_hot, after the same numbers of points, as
+the runs outside it. Reruns of those two with every node kept (dot-card `.tran` streamed to a
+raw file) showed, over the last accepted points:
+- ff_hot, 21.430 ms: PKDET's comparator deciding. Its first stage (a) rose into its window and
+  set 100 ns steps; its second stage (b) fell from 1.25 V to 0.72 V in one of them (~5 V/us,
+  outside its window 0.33 to 0.99 V until that step), the inverter after it (q) just left its
+  rail, and the next step failed.
+- ss_hot, 45.334 ms: the end of a B phase. The steps had grown to 79 and 158 ns with every
+  guarded node outside its windows (VMTH's first stage at 1.0 V, above its window), while the
+  N-side ZCD's first stage (not watched) rose 43 mV a step towards the turn-over of its last
+  stage and the selector's hold nodes fell to 0; the next step failed.
+
+Both are the same shape: the guard sees a stage once it is moving, and the step that carries
+it from its rail into its window is a long one.
 
 **Cause (as far as found):** read in ngspice's source (the transient loop, Newton's
 iteration and the OSDI load): after a Newton failure the step is cut by eight and Newton starts
@@ -38,7 +54,13 @@ it quiet while a node rests mid-rail (PT's comparator) are kept: with them tt, s
 stretch point run to the end at ~1 point a microsecond in the quiet build-up, and with commit
 44a6c9c's table ff_cold too. Raising itl4 and tightening trtol did not help, TMAX 2 us gave a
 stop at tt, and coarse breakpoints every 50 ns traded the stops at ss_hot and ff_hot for four
-others, so the guard stays at 100 ns. Not tried yet: capacitance
+others, so the guard stays at 100 ns; 20 ns steps on PKDET's and VMTH's second stages, against
+the ff_hot stop, gave a stop at 1.005 ms at ff_hot in PT's comparator instead, so they were
+taken back too. Each stop read so far has the same shape (a stage carried from its rail into
+its window by one long step), so watching each node's driver earlier, where that driver does
+not rest inside a window, is the next thing to try; PT's comparator, whose output and first
+inverter rest mid-rail for ~1.5 ms after reset (PN is undefined with both terminals low, by
+design, sense-pncmp-keeper.md), needs a defined output there first. Not tried yet: capacitance
 in the cells on the comparators' nA nodes (a design change that slows each decision and must
 be judged in the block benches; an experiment with bench capacitors of 100 fF on eleven such
 nodes met a new stop in the level shifters during power-up at ff_cold). The corners that stop

@@ -83,6 +83,7 @@ each. CPU is the run's user and system time (`cpu_system_s`), with the cores sha
 | same, stretch point (ss_hot, V_OC 0.4 V) | 131,110 | 1,883 s | |
 | same, ss_hot | 124,552 to 45.33 ms | ~2,000 s | stopped (system-corner-stops.md) |
 | same, ff_hot | 70,710 to 21.43 ms | 1,202 s | stopped |
+| CI run of commit 67a590a (`signoff run` in a fresh clone), tt / ss_cold / ff_cold / stretch point | the same as above | 1,842 / 1,673 / 2,231 / 1,698 s | six runs side by side with the other benches; ss_hot and ff_hot stopped as above |
 | commit 745b94b's table, tt | ~138,000 | 1,595 s | six runs side by side |
 | same, ss_cold / stretch point | | 1,498 / 1,469 s | |
 | commit 8290fab's table, trtol 7, tt | ~175,000 | 2,816 s | oversubscribed cores |
