@@ -65,3 +65,5 @@ in the cells on the comparators' nA nodes (a design change that slows each decis
 be judged in the block benches; an experiment with bench capacitors of 100 fF on eleven such
 nodes met a new stop in the level shifters during power-up at ff_cold). The corners that stop
 stand in signoff/pending with the stop and the best figures.
+
+Every run in this note is of the schematic (no block is drawn yet).
