@@ -36,6 +36,7 @@ module seq (
 
   // Codes by hand: every transition of normal operation changes one bit, so no
   // decoded output (a, clr, syn, trk) can glitch through a third state's code.
+  // Bit 3 is low in ENERGIZE and BOOST alone, and resets hit everywhere else.
   typedef enum logic [3:0] {
     RESET    = 4'b1111,
     BLANK    = 4'b1101,
@@ -51,19 +52,19 @@ module seq (
   localparam logic [5:0] BLANK_CLOCKS  = 6'd63;  // 16 us
   localparam logic [5:0] RESET_CLOCKS  = 6'd15;
   localparam logic [5:0] B_TIMEOUT     = 6'd15;
-  localparam logic [5:0] ARM_CLOCK     = 6'd2;
   localparam logic [5:0] SETTLE_CLOCKS = 6'd11;  // PN read 3 us after A opens
 
   (* fsm_encoding = "none" *) state_t state;
   logic [5:0] tmr;
   logic [2:0] count;
   logic       pol, run_en, xfer_seen, arm, hit, armed;
-  logic       rst_m, rst_s, peak_m, peak_s, xfer_m, xfer_s, zc_m, zc_s, pn_s;
+  logic       rst_m, rst_s, peak_m, peak_s, xfer_m, xfer_s, hit_m, hit_s, pn_s;
 
-  wire zc     = pol ? zcp : zcn;
-  wire a_on   = (state == ENERGIZE) || (state == FLIP);
-  wire b_on   = (state == BOOST);
-  wire floats = (state == FLIP0) || (state == FLIP) || (state == SETTLE) || (state == SYNC);
+  wire zc       = pol ? zcp : zcn;
+  wire zc_armed = zc && arm;
+  wire a_on     = (state == ENERGIZE) || (state == FLIP);
+  wire b_on     = (state == BOOST);
+  wire floats   = (state == FLIP0) || (state == FLIP) || (state == SETTLE) || (state == SYNC);
 
   // ---------------------------------------------------------------------------
   // Clock-free flops
@@ -77,10 +78,13 @@ module seq (
     else     armed <= 1'b1;
   end
 
-  // end of B on the rising edge of the armed comparator
-  always_ff @(posedge zc or negedge arm) begin
-    if (!arm) hit <= 1'b0;
-    else      hit <= 1'b1;
+  // End of B on the comparator once armed, a ZCD already high at the arming
+  // included. The reset ends a clock before arm can rise. Released by arm
+  // itself, it would end one gate ahead of the clock edge, inside the flop's
+  // recovery time.
+  always_ff @(posedge zc_armed or posedge state[3]) begin
+    if (state[3]) hit <= 1'b0;
+    else          hit <= 1'b1;
   end
 
   // ---------------------------------------------------------------------------
@@ -93,7 +97,7 @@ module seq (
     rst_m  <= rst_n;          rst_s  <= rst_m;
     peak_m <= peak && armed;  peak_s <= peak_m;
     xfer_m <= xfer;           xfer_s <= xfer_m;
-    zc_m   <= zc;             zc_s   <= zc_m;
+    hit_m  <= hit;            hit_s  <= hit_m;
     pn_s   <= pn;
   end
 
@@ -148,11 +152,11 @@ module seq (
         end
       end
 
-      // An LX still above 0 at the arming clock means the current ended
-      // before the synchroniser saw it, so B opens at once.
+      // Armed from the first clock, 0.25 us after B closes, by which time the
+      // ZCD's output has settled low. B itself opens on hit, clock-free.
       BOOST: begin
-        if (tmr == ARM_CLOCK) arm <= !zc_s;
-        if ((tmr == ARM_CLOCK && zc_s) || hit || tmr == B_TIMEOUT) begin
+        arm <= 1'b1;
+        if (hit_s || tmr == B_TIMEOUT) begin
           arm   <= 1'b0;
           state <= BLANK;
           tmr   <= 6'd0;

@@ -65,6 +65,23 @@ module seq_cases;
     else begin failed++; $display("CHECK %s FAIL %s", name, detail); end
   endtask
 
+  // one transfer with LX below 0 until the crossing, in ns after B closes
+  task automatic transfer(int crossing, output realtime b_closed);
+    realtime closed;
+    zc_len = crossing - 20;
+    xfer = 1; wait (a); xfer = 0;
+    wait (bn || bp); closed = $realtime; wait (!bn && !bp);
+    b_closed = $realtime - closed;
+    wait (!trk);
+  endtask
+
+  task automatic b_ends_at(string name, int crossing);
+    realtime closed;
+    transfer(crossing, closed);
+    check(name, closed >= crossing && closed < crossing + 50,
+          $sformatf("B lasted %0.1f ns, current zero at %0d ns (timeout is 4000)", closed, crossing));
+  endtask
+
   task automatic flip_at_peak();
     #50000 arm();
     #50000 crest();
@@ -116,11 +133,21 @@ module seq_cases;
     check("b_ends_on_zero_current", t1 - t0 > 1000 && t1 - t0 < 1100, $sformatf("B lasted %0.1f ns", t1 - t0));
     wait (!trk);
 
-    // current ended before arming: B ends on the arming clock
+    // short B phases (low V_OC, high V_S), the arming clock 250 ns after B closes
+    b_ends_at("b_ends_on_zero_current_300ns", 300);
+    b_ends_at("b_ends_on_zero_current_500ns", 500);
+    b_ends_at("b_ends_on_zero_current_700ns", 700);
+
+    // current zero before the arming clock: B opens on it
+    transfer(150, t1);
+    check("zero_current_before_arming_ends_b", t1 >= 249 && t1 < 300, $sformatf("B lasted %0.1f ns (armed at 250)", t1));
+    zc_len = 1000;
+
+    // LX never below 0, no current left: B opens at the arming clock
     zc_mode = 1;
     xfer = 1; wait (a); xfer = 0;
     wait (bn || bp); t0 = $realtime; wait (!bn && !bp); t1 = $realtime;
-    check("missed_arming_ends_b_early", t1 - t0 < 1000, $sformatf("B lasted %0.1f ns (timeout is 4000)", t1 - t0));
+    check("missed_arming_ends_b_early", t1 - t0 >= 249 && t1 - t0 < 300, $sformatf("B lasted %0.1f ns (armed at 250)", t1 - t0));
     zc_mode = 0;
     wait (!trk);
 
