@@ -66,20 +66,20 @@ module seq_cases;
   endtask
 
   // one transfer with LX below 0 until the crossing, in ns after B closes
-  task automatic transfer(int crossing, output realtime b_closed);
+  task automatic transfer(int crossing, output realtime length);
     realtime closed;
     zc_len = crossing - 20;
     xfer = 1; wait (a); xfer = 0;
     wait (bn || bp); closed = $realtime; wait (!bn && !bp);
-    b_closed = $realtime - closed;
+    length = $realtime - closed;
     wait (!trk);
   endtask
 
   task automatic b_ends_at(string name, int crossing);
-    realtime closed;
-    transfer(crossing, closed);
-    check(name, closed >= crossing && closed < crossing + 50,
-          $sformatf("B lasted %0.1f ns, current zero at %0d ns (timeout is 4000)", closed, crossing));
+    realtime length;
+    transfer(crossing, length);
+    check(name, length >= crossing && length < crossing + 50,
+          $sformatf("B lasted %0.1f ns, current zero at %0d ns (timeout is 4000)", length, crossing));
   endtask
 
   task automatic flip_at_peak();
@@ -133,12 +133,12 @@ module seq_cases;
     check("b_ends_on_zero_current", t1 - t0 > 1000 && t1 - t0 < 1100, $sformatf("B lasted %0.1f ns", t1 - t0));
     wait (!trk);
 
-    // short B phases (low V_OC, high V_S), the arming clock 250 ns after B closes
+    // short B phases (low V_OC, high V_S), armed 250 ns after B closes
     b_ends_at("b_ends_on_zero_current_300ns", 300);
     b_ends_at("b_ends_on_zero_current_500ns", 500);
     b_ends_at("b_ends_on_zero_current_700ns", 700);
 
-    // current zero before the arming clock: B opens on it
+    // current zero before the arming clock: B opens at that clock
     transfer(150, t1);
     check("zero_current_before_arming_ends_b", t1 >= 249 && t1 < 300, $sformatf("B lasted %0.1f ns (armed at 250)", t1));
     zc_len = 1000;
