@@ -21,7 +21,7 @@ two flops (hit_m, hit_s) that end BOOST two to three clocks later, in place of t
 synchroniser (zc_m, zc_s), so the count stays at 28 flops. Hit is reset by state bit 3, which is
 low in ENERGIZE and BOOST alone. A reset released by arm itself would end one gate (the a21oi
 that forms the gated clock) ahead of the clock edge it releases, while sg13g2_dfrbpq_1 asks for
-0.01 to 0.27 ns of recovery in the typical Liberty.
+0.12 ns of recovery with the fastest edges in the typical Liberty (more with slower ones).
 
 Arming on the first clock relies on the ZCD's output being low 0.25 us after its enable. In bench
 zcd (schematic, this branch), which enables the P side with LX_P already at -30 mV and the N side
