@@ -4,18 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {bias: the chip's bias mirror (architecture, section 4). IBIAS is the pin into which the host
+T {bias: the chip's bias mirror. IBIAS is the pin into which the host
 pushes 100 nA from VDD; a diode-connected hv NMOS sinks it, and six hv NMOS outputs each sink
 a fixed 10 nA (1:10) from the blocks' bias inputs.
 hv NMOS throughout: some users sit in the V_DDA domain, so an output may stand at up to 3.6 V
 (compliance 0.2 V to 3.6 V), and hv devices leak only pA at 70 C.
 L = 10 um, W/L = 0.4 per unit: weak-to-moderate inversion at 10 nA (V_GS ~0.45 V at tt), so
 V_DS(sat) ~ 0.1 V, and the long channel keeps DIBL small from 0.2 V to 3.6 V.
-No supply current of its own: its 60 nA of outputs are drawn from the users.
-Ports: IBIAS  bias pin, 100 nA in (sits at V_GS ~0.45 V)
-       IB1 .. IB6  outputs, each sinks 10 nA (0.2 V .. 3.6 V)
-       VDD    control supply (unused here: no device needs it; kept for the block's pin set)
-       VSS    ground} 0 -250 0 0 0.35 0.35 {}
+No supply current of its own: its 60 nA of outputs are drawn from the users.} 0 -250 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_IBIAS lab=IBIAS}
 C {iopin.sym} 0 80 0 0 {name=p_IB1 lab=IB1}
 C {iopin.sym} 0 120 0 0 {name=p_IB2 lab=IB2}

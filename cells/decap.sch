@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {decap: HV MOS decoupling capacitor for V_DDA (architecture, section 4: at least 70 pF).
-Gate on the rail, channel to ground; V_DDA >= 1.5 V keeps it in strong inversion.
-Ports: P  rail (V_DDA); VSS ground} 0 -115 0 0 0.35 0.35 {}
+T {decap: HV MOS decoupling capacitor for V_DDA.
+Gate on the rail, channel to ground; V_DDA >= 1.5 V keeps it in strong inversion.} 0 -115 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_P lab=P}
 C {iopin.sym} 0 80 0 0 {name=p_VSS lab=VSS}
 T {25,800 um^2 of 7.4 nm gate oxide: about 120 pF (80 pF gave 0.34 to 0.38 V of droop when

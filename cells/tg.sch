@@ -5,14 +5,8 @@ V {}
 S {}
 E {}
 T {tg: flip/energize switch between a transducer terminal and an inductor node.
-Series rppd sets most of the flip loop resistance on purpose (architecture, section 1):
-its +170 ppm/K and +-10 % are known, the switch's share is kept small.
-Ports: PT  transducer terminal (0 to 3.3 V)
-       LX  inductor node
-       G   NMOS gate, V_DDA-domain logic, high = closed
-       GB  PMOS gate, complement of G
-       VDDA well of the PMOS (max of PT_P, PT_N, VS)
-       VSS ground (substrate, rppd body)} 0 -205 0 0 0.35 0.35 {}
+Series rppd sets most of the flip loop resistance on purpose:
+its +170 ppm/K and +-10 % are known, the switch's share is kept small.} 0 -205 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_PT lab=PT}
 C {iopin.sym} 0 80 0 0 {name=p_LX lab=LX}
 C {ipin.sym} 0 120 0 0 {name=p_G lab=G}

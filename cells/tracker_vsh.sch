@@ -4,14 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {tracker_vsh: level shift of V_H for the peak detector (architecture, section 4, PKDET).
+T {tracker_vsh: level shift of V_H for the peak detector.
 V_H reaches V_DDA, above the tracker's input range (VSUP - 0.75 V): an HV NMOS source
 follower moves it down by one V_GS with body effect (~1.0 V at 2 V source, 1.3 nA).
-Its gain (~0.8, body effect) scales the trip referred to V_H by 1/0.8.
-Ports: VH   input (0 to 3.3 V)
-       VHS  shifted output (V_H - ~1.0 V) to the tracker input
-       VSUP V_DDA;  VSS ground
-       VBP  PMOS bias from the tracker (its 10 nA diode)} 0 -190 0 0 0.35 0.35 {}
+Its gain (~0.8, body effect) scales the trip referred to V_H by 1/0.8.} 0 -190 0 0 0.35 0.35 {}
 C {ipin.sym} 0 40 0 0 {name=p_VH lab=VH}
 C {opin.sym} 0 80 0 0 {name=p_VHS lab=VHS}
 C {iopin.sym} 0 120 0 0 {name=p_VSUP lab=VSUP}

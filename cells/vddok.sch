@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {vddok: VDD-good detector in the V_DDA domain (architecture, section 5, power-up).
+T {vddok: VDD-good detector in the V_DDA domain.
 OK is high once VDD is above about 0.63 V (0.47 to 0.80 V over the corners and V_DDA 1.5
 to 3.6 V, under VDD's least 1.08 V with margin); below that every driver is held safe (A and
 the output PMOS open, SP, SN and the LX park closed), because a level shifter with no VDD
 input powers up at random. The sense NMOS has VDD on its gate and works against a long
 PMOS load; the load only conducts while VDD is good (the sense node then sits near 0), so
-the detector draws its load current from V_DDA while VDD is up and nothing while it is down.
-Ports: OK high = VDD good; OKB its complement; VDDA, VDD, VSS supplies} 0 -160 0 0 0.35 0.35 {}
+the detector draws its load current from V_DDA while VDD is up and nothing while it is down.} 0 -160 0 0 0.35 0.35 {}
 C {opin.sym} 0 40 0 0 {name=p_OK lab=OK}
 C {opin.sym} 0 80 0 0 {name=p_OKB lab=OKB}
 C {iopin.sym} 0 120 0 0 {name=p_VDDA lab=VDDA}

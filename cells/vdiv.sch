@@ -4,17 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {vdiv: V_DIV = V_H / 8 for the V_m track-and-hold and the over-voltage guard
-(architecture, section 4; design review, DR-4).
+T {vdiv: V_DIV = V_H / 8 for the V_m track-and-hold and the over-voltage guard.
 rhigh string of 8 equal units (7 over 1, so the ratio rests on matching, not on the
 sheet value): 5 Mohm each, 40 Mohm in all: 68 nA at 2.7 V (tt), 90 nA at 2.7 V with the
 low resistance corner (rhigh -25 %) hot (-10 %) is the limit.
 MIM compensation with equal units, C_bot : C_top = 7 : 1 = R_top : R_bot, so the ratio is
 flat in frequency and a step on V_H reaches V_DIV at once; C_bot = 11.4 pF (>= 10 pF
-also at the -10 % cap corner), C_top = 1.63 pF.
-Ports: VH   input, max(PT_P, PT_N), 0 to 3.3 V
-       VDIV output, V_H / 8
-       VSS  ground (rhigh body)} 0 -235 0 0 0.35 0.35 {}
+also at the -10 % cap corner), C_top = 1.63 pF.} 0 -235 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_VH lab=VH}
 C {opin.sym} 0 80 0 0 {name=p_VDIV lab=VDIV}
 C {iopin.sym} 0 120 0 0 {name=p_VSS lab=VSS}

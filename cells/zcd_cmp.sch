@@ -4,16 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {zcd_cmp: one side of the gated zero-crossing detector (architecture, section 4, zcd).
+T {zcd_cmp: one side of the gated zero-crossing detector.
 LX reaches the comparator through an HV NMOS pass gated by ZEN (VDD level): LX swings
 -0.8 to 3.6 V, the pass hands on at most VDD - V_T; a matched dummy pass feeds the
 reference input from ground. Two-stage comparator, LV devices, 1 uA + 1 uA only while
 ZEN is high (switches at the current sources' drains, so the shared bias node is not
 kicked when they close), none when low (outputs forced: ZC = 0).
-Systematic offset nulled: stage 2 NMOS twice the load diode at equal current density.
-Ports: LX   inductor node;  ZEN VDD logic, high = enabled (B switch on this side closed)
-       ZC   VDD logic out: ZEN and (LX > 0)
-       VDD, VSS supply and ground;  VBP PMOS bias (VDD - V_SG of the 1/1 um, 10 nA diode)} 0 -220 0 0 0.35 0.35 {}
+Systematic offset nulled: stage 2 NMOS twice the load diode at equal current density.} 0 -220 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_LX lab=LX}
 C {ipin.sym} 0 80 0 0 {name=p_ZEN lab=ZEN}
 C {opin.sym} 0 120 0 0 {name=p_ZC lab=ZC}
