@@ -26,6 +26,8 @@ meas tran t_vdd90 when v(vdd)=$&v90 rise=1
 meas tran vibias_v find v(ibias) at=390u
 let k = 1
 let tslow = 0
+let ib_min_na = 1e6
+let ib_max_na = 0
 while k < 7
   let i10 = -1
   let i33 = -1
@@ -46,6 +48,10 @@ while k < 7
   let b = i33*1e9
   let c = i36*1e9
   let d = i02*1e9
+  let lo4 = 0.5 * (0.5 * (a + b - abs(a - b)) + 0.5 * (c + d - abs(c - d)) - abs(0.5 * (a + b - abs(a - b)) - 0.5 * (c + d - abs(c - d))))
+  let hi4 = 0.5 * (0.5 * (a + b + abs(a - b)) + 0.5 * (c + d + abs(c - d)) + abs(0.5 * (a + b + abs(a - b)) - 0.5 * (c + d + abs(c - d))))
+  let ib_min_na = 0.5 * (ib_min_na + lo4 - abs(ib_min_na - lo4))
+  let ib_max_na = 0.5 * (ib_max_na + hi4 + abs(ib_max_na - hi4))
   echo "ib{$&k}_1v0_na = $&a"
   echo "ib{$&k}_3v3_na = $&b"
   echo "ib{$&k}_3v6_na = $&c"
@@ -54,6 +60,8 @@ while k < 7
 end
 let tstart = (tslow - t_vdd90)*1e6
 echo "startup_us = $&tstart"
+echo "ib_min_na = $&ib_min_na"
+echo "ib_max_na = $&ib_max_na"
 meas tran idd_avg avg i(vm_dd) from=100u to=390u
 let idd = idd_avg*1e9
 echo "idd_na = $&idd"

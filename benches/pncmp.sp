@@ -55,6 +55,12 @@ let pncmp_fall_locm_us = (t3f - 40.0025u)*1e6
 let pncmp_vdd_na_pn_low = ivdd_lo*1e9
 let pncmp_vdd_na_pn_high = ivdd_hi*1e9
 let pncmp_pt_na = ipt_hi*1e9
+* slowest decision at 1.35 and 3.15 V; the 0.45 V common mode lies under the comparator's
+* range (max(PT_P, PT_N) >= ~0.9 V) and is printed only
+let d1 = 0.5 * (pncmp_rise_us + pncmp_fall_us + abs(pncmp_rise_us - pncmp_fall_us))
+let d2 = 0.5 * (pncmp_rise_hicm_us + pncmp_fall_hicm_us + abs(pncmp_rise_hicm_us - pncmp_fall_hicm_us))
+let pncmp_decision_us = 0.5 * (d1 + d2 + abs(d1 - d2))
 print pncmp_rise_us pncmp_fall_us pncmp_rise_hicm_us pncmp_fall_hicm_us pncmp_rise_locm_us pncmp_fall_locm_us pncmp_vdd_na_pn_low pncmp_vdd_na_pn_high pncmp_pt_na
+print pncmp_decision_us
 .endc
 .end

@@ -20,6 +20,13 @@ pwrstage bench: one energize plus BP transfer into VS, then one flip of C_P thro
 .control
 set num_threads=1
 save pp pn vs vdda lp ln i(l1) i(vam)
+* Start from VDD = 0, rising in 50 ns. With VDD up the operating point failed at ss_cold,
+* and ngspice's transient fallback settled in a state with V_S shorted to ground through the
+* stage (V_S and V_DDA at 1.58 V, 0.9 A from the source). VDD-good holds SN closed for up to
+* 1.2 us (ss_hot), so C_P takes the harness's 62.1 nC after that, from 1.25 to 2.0 us.
+let vdd_v = @vdds[dc]
+alter @vdds[pwl] = [ 0 0 50n $&vdd_v ]
+alter @ipt[pwl] = [ 0 0 1.25u 0 1.3u 88.71m 1.95u 88.71m 2.0u 0 ]
 tran 2n 16u 0 2n
 let vpt = v(pp) - v(pn)
 * transfer

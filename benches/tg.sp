@@ -30,6 +30,9 @@ let tg_ron_mid = (v(xmi.m) - v(lxm)) / 1m
 let tg_ron_hi = (v(xhi.m) - v(lxh)) / 1m
 let rppd_ohm = (v(ptm) - v(xmi.m)) / 1m
 let loop_r_ohm = (v(lp1) - v(lp2)) / 1m
-print tg_ron_lo tg_ron_mid tg_ron_hi rppd_ohm loop_r_ohm
+* the same loop at the ends of the swing: PT_P + PT_N stays at V_m while C_P floats, so one
+* switch stands at 0.3 V while the other is at 2.4 V
+let loop_r_edge_ohm = loop_r_ohm - 2 * tg_ron_mid + tg_ron_lo + tg_ron_hi
+print tg_ron_lo tg_ron_mid tg_ron_hi rppd_ohm loop_r_ohm loop_r_edge_ohm
 .endc
 .end
