@@ -4,21 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {pncmp: polarity comparator PN = (PT_P > PT_N) with inputs up to 3.3 V on a 1.2 V supply
-(architecture, sections 4 and 5, step 4).
+T {pncmp: polarity comparator PN = (PT_P > PT_N) with inputs up to 3.3 V on a 1.2 V supply.
 Winner-take-all from the inputs themselves: two HV NMOS followers share a tail node that
 the bias block sinks (10 nA at IB, its compliance 0.2 to 3.6 V); the follower on the
 higher terminal takes the current (being 0.3 V higher gives e^(0.3 / n U_T) ~ 5000 : 1).
 Each follower's current comes from its own terminal through a PMOS diode (well tied to
 that terminal), whose copy is folded to ground and compared in the VDD domain.
 Valid while max(PT_P, PT_N) >= ~0.9 V (tail within the bias block's compliance); after a
-flip PT_P + PT_N = V_m, so the common mode is 1.2 V or more. With both terminals grounded
-Q floats: PN is undefined then (the sequencer reads PN only after a flip).
-Current: 10 nA tail and up to 10 nA of copy from the higher terminal, up to 10 nA from VDD.
-Ports: PT_P, PT_N transducer terminals (0 to 3.3 V)
-       PN   VDD logic out, high while PT_P > PT_N
-       VDD, VSS supply and ground
-       IB   tail node: the bias block sinks 10 nA from it} 0 -295 0 0 0.35 0.35 {}
+flip PT_P + PT_N = V_m, so the common mode is 1.2 V or more. Below that MLK's leakage holds
+Q low (PN high, PT_P's side), the polarity in which the circuit leaves reset.
+Current: 10 nA tail and up to 10 nA of copy from the higher terminal, up to 10 nA from VDD.} 0 -295 0 0 0.35 0.35 {}
 C {iopin.sym} 0 40 0 0 {name=p_PT_P lab=PT_P}
 C {iopin.sym} 0 80 0 0 {name=p_PT_N lab=PT_N}
 C {opin.sym} 0 120 0 0 {name=p_PN lab=PN}
@@ -188,6 +183,29 @@ N 880 795 840 795 {lab=YN}
 C {lab_pin.sym} 840 795 0 0 {name=l31 lab=YN}
 N 920 795 1020 795 {lab=VSS}
 C {lab_pin.sym} 1020 795 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 795 0 0 {name=MLK
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1880 765 1880 725 {lab=Q}
+C {lab_pin.sym} 1880 725 0 1 {name=l90 lab=Q}
+N 1880 825 1880 865 {lab=VSS}
+C {lab_pin.sym} 1880 865 0 1 {name=l91 lab=VSS}
+N 1840 795 1800 795 {lab=VSS}
+C {lab_pin.sym} 1800 795 0 0 {name=l92 lab=VSS}
+N 1880 795 1980 795 {lab=VSS}
+C {lab_pin.sym} 1980 795 0 1 {name=l93 lab=VSS}
+T {off LV NMOS 1/0.13 um: its leakage (~pA, nA at ff_hot) outweighs the
+matched leakages of MQP and MPQ, so Q rests low (PN high) while both
+terminals are near ground instead of drifting mid-rail for ms} 1800 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 795 0 0 {name=MQP
 model=sg13_hv_nmos
 spiceprefix=X
