@@ -27,7 +27,8 @@ module seq (
     output logic       ch2,
     output logic       ref2,
     output logic       clr,
-    output logic       dcdc_en
+    output logic       dcdc_en,
+    output logic       keep       // PKDET: hold the tracker's arming step over transfers
 );
 
   // ---------------------------------------------------------------------------
@@ -57,7 +58,7 @@ module seq (
   (* fsm_encoding = "none" *) state_t state;
   logic [5:0] tmr;
   logic [2:0] count;
-  logic       pol, run_en, xfer_seen, arm, hit, armed;
+  logic       pol, run_en, xfer_seen, arm, hit, armed, disarm;
   logic       rst_m, rst_s, peak_m, peak_s, xfer_m, xfer_s, hit_m, hit_s, pn_s;
 
   wire zc       = pol ? zcp : zcn;
@@ -70,12 +71,14 @@ module seq (
   // Clock-free flops
   // ---------------------------------------------------------------------------
 
-  // PEAK falls once V_H has risen by the arming margin after the lock is
-  // released; only a PEAK seen after that counts, so a V_H that only falls
-  // never flips and never wakes the clock.
-  always_ff @(negedge peak or posedge trk) begin
-    if (trk) armed <= 1'b0;
-    else     armed <= 1'b1;
+  // PEAK falls once V_H has risen by the arming margin after the first
+  // release of a half period; only a PEAK seen after that counts, so a V_H that
+  // only falls never flips and never wakes the clock. A transfer arms it too
+  // (its lock pulls PEAK low): only V_H rising past V_m starts one. The arming
+  // then holds over the transfers, whose climbs can be under the margin.
+  always_ff @(negedge peak or posedge disarm) begin
+    if (disarm) armed <= 1'b0;
+    else        armed <= 1'b1;
   end
 
   // End of B on the comparator once armed, a ZCD already high at the arming
@@ -117,6 +120,7 @@ module seq (
         xfer_seen <= 1'b0;
         arm       <= 1'b0;
         pol       <= 1'b1;
+        disarm    <= 1'b1;
         if (rst_s && tmr == RESET_CLOCKS) begin
           state <= BLANK;
           tmr   <= 6'd0;
@@ -128,7 +132,8 @@ module seq (
           state <= RESET;
           tmr   <= 6'd0;
         end else if (tmr == BLANK_CLOCKS) begin
-          state <= IDLE;
+          state  <= IDLE;
+          disarm <= 1'b0;
         end
       end
 
@@ -136,6 +141,7 @@ module seq (
         if (!rst_s) begin
           state <= RESET;
         end else if (peak_s) begin
+          disarm <= 1'b1;
           if (run_en && !xfer_seen) state <= RESET;
           else                       state <= FLIP0;
         end else if (xfer_s && dcdc_en) begin
@@ -227,6 +233,7 @@ module seq (
   assign ch2     = (count == 3'd2);
   assign ref2    = (count != 3'd2);
   assign clr     = (state == RESET);
+  assign keep    = xfer_seen;
   assign dcdc_en = half && run_en && (state == IDLE || state == ENERGIZE || state == BOOST || state == BLANK);
   assign clk_req = !rst_n || (state != IDLE) || (peak && armed) || (xfer && dcdc_en) || peak_s || xfer_s;
 

@@ -7,7 +7,7 @@
 module seq_cases;
   logic clk = 0, rst_n = 0, peak = 0, xfer = 0, pn = 1, zcp = 0, zcn = 0, half = 0;
   logic [2:0] ew = 3; logic [3:0] fw = 12;
-  wire clk_req, sp, sn, a, bp, bn, zenp, zenn, trk, syn, ch1, ch2, ref2, clr, dcdc_en;
+  wire clk_req, sp, sn, a, bp, bn, zenp, zenn, trk, syn, ch1, ch2, ref2, clr, dcdc_en, keep;
   seq dut (.*);
   int passed = 0, failed = 0;
 
@@ -17,9 +17,11 @@ module seq_cases;
 
   always #125 if (clk_req || clk) clk = !clk;
 
-  // PKDET: held low while locked, high after the release until armed
+  // PKDET: held low while locked, high after the release until armed; with
+  // KEEP high (after a transfer) the tracker takes no arming step and PEAK
+  // stays low while V_H climbs
   always @(posedge trk) peak = 0;
-  always @(negedge trk) #50 peak = 1;
+  always @(negedge trk) if (!keep) #50 peak = 1;
   task automatic arm();   peak = 0; endtask
   task automatic crest(); peak = 1; endtask
 
@@ -153,6 +155,25 @@ module seq_cases;
 
     flip_at_peak();
     check("flip_after_transfer", !clr && (sp != sn), $sformatf("sp=%b sn=%b clr=%b", sp, sn, clr));
+
+    // EW 0: the arming of the half period's first release holds over
+    // transfers whose climb is under the margin, and the crest flips once
+    ew = 0; f0 = flip_count;
+    #20000 arm(); #20000 half = 1;
+    repeat (3) begin #20000 transfer(1000, t1); end
+    check("keep_holds_over_transfers", keep && !peak, $sformatf("keep=%b peak=%b", keep, peak));
+    #20000 crest();
+    wait (syn); wait (!trk); #100;
+    check("ew0_transfers_keep_arming", flip_count == f0 + 1 && !keep, $sformatf("flips=%0d keep=%b", flip_count - f0, keep));
+
+    // the last transfer just before the crest: PEAK right after its lock flips
+    f0 = flip_count;
+    #20000 arm(); #20000 half = 1;
+    transfer(1000, t1);
+    #100 crest();
+    wait (syn); wait (!trk);
+    check("crest_right_after_transfer_flips", flip_count == f0 + 1, $sformatf("flips=%0d", flip_count - f0));
+    ew = 3;
 
     // DCDC_EN with no transfer: the armed PEAK resets instead of flipping
     #100000 half = 1;

@@ -16,7 +16,7 @@ VIEW = ROOT / "build/seq/seq_xspice.spice"
 
 INPUTS = ["rst_n", "ew", "fw", "peak", "xfer", "pn", "zcp", "zcn", "half"]
 OUTPUTS = ["clk_req", "sp", "sn", "a", "bp", "bn", "zenp", "zenn", "trk", "syn", "ch1", "ch2", "ref2", "clr",
-           "dcdc_en"]
+           "dcdc_en", "keep"]
 STATES = ["RESET", "BLANK", "IDLE", "ENERGIZE", "BOOST", "FLIP0", "FLIP", "SETTLE", "SYNC"]
 WIDTHS = {"ew": 3, "fw": 4}
 PERIOD_NS = 250
