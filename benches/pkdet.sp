@@ -6,24 +6,32 @@ pkdet bench: trip, arming margin and false arming of the peak detector
 *   A  sine peak: the transducer (23 nF) driven by its 130 Hz current, 0.7 V around 2.7 V,
 *      peak 3.4 V at 0.6 ms, through the selector's 1 kohm; TRK falls at 0.2 ms
 *   B  transfer before the peak: V_H peaks at 3.4 V at 0.8 ms; TRK falls at 0.1 ms, is high
-*      again from 199.5 us to 218 us while V_H drops 0.26 V in 1 us at 200 us (energize);
-*      V_H then rises 78 mV to its peak, the least rise after a last transfer
+*      again from 199.5 us to 218 us while V_H drops 0.26 V in 1 us at 200 us (energize), and
+*      KEEP rises with that lock; V_H then rises 78 mV to its peak, the least rise after a
+*      last transfer: PEAK must rise at the peak with no new arming
 *   C  flat: 3.0 V with 2.5 mV of ripple (1 mV at 50 kHz, 0.25 mV at 7 kHz); TRK falls at
-*      0.1 ms, then the transfer lock of B with its 0.26 V drop, then flat again
+*      0.1 ms, then B's lock with its 0.26 V drop but KEEP low (a lock that is not a
+*      transfer's, as a flip's), then flat again
 *   D  falling: the sine of A with its peak at 0.15 ms; TRK falls at 0.2 ms
 *   E  after reset: V_H decays from 0.4 V (time constant 0.2 ms), V_DDA = V_S; TRK falls
 *      at 50 us
 * V_DDA = max(V_H, V_S) from the selector, behind 1 kohm with its 70 pF decap. TRK comes from
 * a sg13g2_buf_1 (the sequencer's drive), PEAK is loaded by a sg13g2_buf_1 input, and the
 * bias block is a 10 nA sink beside 1 Gohm. VDD is fed through 1 ohm onto 100 nF of decap.
-* Figures: trip_mv (A, B), V_H's peak minus V_H at PEAK's rise after arming; arm_margin_mv
-* (A, B), V_H at PEAK's fall minus V_H at TRK's fall; peak_falls_flat (C) and
-* peak_falls_falling (D, E), falling edges of PEAK while TRK is low, over the whole run.
+* Figures: trip_mv (A, B), V_H's peak minus V_H at PEAK's rise after arming (B: after the
+* transfer's lock); arm_margin_mv (A), V_H at PEAK's fall minus V_H at TRK's fall;
+* peak_falls_flat (C) and peak_falls_falling (D, E), falling edges of PEAK while TRK is low,
+* over the whole run.
 * TRK's own rise pulls a high PEAK low; those edges are the lock's and are not counted.
 .include ../spice/pkdet.spice
 .param f0=130 w0={2*3.14159265*f0} va=0.7 vc=2.7 cp=23n ipk={cp*w0*va}
 
 VDD0 vdd0 0 {vdd}
+* KEEP as the sequencer drives it: low for A, C, D, E; for B high from its transfer's lock on
+VKL keepl0 0 0
+XKL keepl keepl0 vdd 0 sg13g2_buf_1
+VKB keepb0 0 PWL(0 0 0.1995m 0 0.19951m {vdd})
+XKB keepb keepb0 vdd 0 sg13g2_buf_1
 RVDD vdd0 vdd 1
 CVDD vdd 0 100n
 
@@ -41,7 +49,7 @@ VTA trka0 0 PWL(0 {vdd} 0.2m {vdd} 0.20001m 0)
 XBA trka trka0 vdd 0 sg13g2_buf_1
 IBA iba 0 10n
 RBA iba 0 1g
-XA vha peaka trka vdda_x vdd 0 iba pkdet
+XA vha peaka trka keepl vdda_x vdd 0 iba pkdet
 XLA la peaka vdd 0 sg13g2_buf_1
 
 * ---- B: transfer, then the last rise to the peak -------------------------------------------
@@ -55,7 +63,7 @@ VTB trkb0 0 PWL(0 {vdd} 0.1m {vdd} 0.10001m 0 0.1995m 0 0.19951m {vdd} 0.218m {v
 XBB trkb trkb0 vdd 0 sg13g2_buf_1
 IBB ibb 0 10n
 RBB ibb 0 1g
-XB vhb peakb trkb vddb vdd 0 ibb pkdet
+XB vhb peakb trkb keepb vddb vdd 0 ibb pkdet
 XLB lb peakb vdd 0 sg13g2_buf_1
 
 * ---- C: flat, a transfer drop, flat --------------------------------------------------------
@@ -69,7 +77,7 @@ CDC vddc 0 70p
 XBC trkc trkb0 vdd 0 sg13g2_buf_1
 IBC ibc 0 10n
 RBC ibc 0 1g
-XC vhc peakc trkc vddc vdd 0 ibc pkdet
+XC vhc peakc trkc keepl vddc vdd 0 ibc pkdet
 XLC lc peakc vdd 0 sg13g2_buf_1
 
 * ---- D: falling after the peak -------------------------------------------------------------
@@ -81,7 +89,7 @@ CDD vddd 0 70p
 XBD trkd trka0 vdd 0 sg13g2_buf_1
 IBD ibd 0 10n
 RBD ibd 0 1g
-XD vhd peakd trkd vddd vdd 0 ibd pkdet
+XD vhd peakd trkd keepl vddd vdd 0 ibd pkdet
 XLD ld peakd vdd 0 sg13g2_buf_1
 
 * ---- E: decay after reset ------------------------------------------------------------------
@@ -94,7 +102,7 @@ VTE trke0 0 PWL(0 {vdd} 50u {vdd} 50.01u 0)
 XBE trke trke0 vdd 0 sg13g2_buf_1
 IBE ibe 0 10n
 RBE ibe 0 1g
-XE vhe peake trke vdde vdd 0 ibe pkdet
+XE vhe peake trke keepl vdde vdd 0 ibe pkdet
 XLE le peake vdd 0 sg13g2_buf_1
 
 .control
@@ -113,12 +121,9 @@ meas tran vha_trip FIND v(vha) AT=ta_trip
 meas tran ivdda_track AVG i(VMEAS) FROM=0.45m TO=0.58m
 meas tran ivdda_lock  AVG i(VMEAS) FROM=0.1m TO=0.19m
 
-* B: arming after the transfer, trip
-meas tran vhb_rel  FIND v(vhb) AT=0.218m
-meas tran tb_arm   WHEN v(peakb)=0.6 FALL=1 FROM=0.218m
-meas tran vhb_arm  FIND v(vhb) AT=tb_arm
+* B: trip after the transfer's lock, with no new arming: the first rise of PEAK after the lock
 meas tran vhb_max  MAX v(vhb) FROM=0.3m TO=1.2m
-meas tran tb_trip  WHEN v(peakb)=0.6 RISE=1 FROM=tb_arm
+meas tran tb_trip  WHEN v(peakb)=0.6 RISE=1 FROM=0.2185m
 meas tran vhb_trip FIND v(vhb) AT=tb_trip
 
 let trip_mv = (vha_max - vha_trip)*1000
@@ -126,8 +131,6 @@ print trip_mv
 let trip_mv = (vhb_max - vhb_trip)*1000
 print trip_mv
 let arm_margin_mv = (vha_arm - vha_rel)*1000
-print arm_margin_mv
-let arm_margin_mv = (vhb_arm - vhb_rel)*1000
 print arm_margin_mv
 let pkdet_delay_us = (ta_trip - ta_max)*1e6
 let pkdet_current_na = ivdda_track*1e9
