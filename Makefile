@@ -48,8 +48,13 @@ build/seq/seq_xspice.spice: build/seq/seq.json tools/netlist2xspice.py tools/net
 seq-equivalence: seq
 	python3 -m pytest -q -s tests/test_seq_xspice.py tests/test_sg13g2_xspice.py
 
+# signoff sim prints nothing until the end: poll each run's progress.txt (benches/system.py)
 system: cells seq
-	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt
+	rm -rf build/system-tt
+	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt & job=$$!; \
+	while kill -0 $$job 2>/dev/null; do \
+	  sleep 60; cat build/system-tt/spec/system/*/progress.txt 2>/dev/null; \
+	done; wait $$job
 
 # time-step marks after the logic edges of benches ls and pwrstage (tools/edge_marks.py)
 build/bench/stage_marks.inc: tools/edge_marks.py
