@@ -64,7 +64,7 @@ rzn    zcn    0      10k
 rhf    half   0      10k
 
 xseq clk rst_n ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
-+ clk_req sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr dcdc_en vdd 0 seq
++ clk_req sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr dcdc_en keep vdd 0 seq
 
 * -----------------------------------------------------------------------------
 * Loads
@@ -90,6 +90,7 @@ xl12 ch2     vload output_load
 xl13 ref2    vload output_load
 xl14 clr     vload output_load
 xl15 dcdc_en vload output_load
+xl16 keep    vload output_load
 
 .save v(vdd_s) v(clk) v(rst_n) v(clr) v(trk) v(xseq.tmr_0) i(vm_vdd) i(vm_clk)
 

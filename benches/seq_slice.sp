@@ -31,7 +31,7 @@ rzp zcp 0 10k
 rzn zcn 0 10k
 rhf half 0 10k
 xseq clk rst_n ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
-+ clk_req sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr dcdc_en vdd 0 seq
++ clk_req sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr dcdc_en keep vdd 0 seq
 * each output loaded with a kit buffer input (its next stage, a level shifter or a gate)
 xl1 l1 clk_req vddb 0 sg13g2_buf_1
 xl2 l2 sp vddb 0 sg13g2_buf_1
@@ -48,6 +48,7 @@ xl12 l12 ch2 vddb 0 sg13g2_buf_1
 xl13 l13 ref2 vddb 0 sg13g2_buf_1
 xl14 l14 clr vddb 0 sg13g2_buf_1
 xl15 l15 dcdc_en vddb 0 sg13g2_buf_1
+xl16 l16 keep vddb 0 sg13g2_buf_1
 .save v(vdd) v(clk) v(rst_n) v(peak) v(zcp) v(clk_req) v(sp) v(sn) v(a) v(bp) v(bn) v(zenp) v(trk) v(syn)
 + v(ch1) v(ch2) v(ref2) v(clr) v(dcdc_en) i(vdd)
 .control
