@@ -21,8 +21,15 @@ ls bench: switch order and gaps of the power stage's drivers, one transfer and o
 .control
 set num_threads=1
 save a vdds vdda xs.ag xs.agb xs.npg xs.nng xs.ppg xs.png
+* Start from VDD = 0, rising in 50 ns, as bench pwrstage does. With VDD up the operating point
+* failed at ss_cold, and ngspice's transient fallback stopped with C_S still charging through
+* the V_S source's 1 ohm (V_S at 1.58 V), which slowed the B phase's switches. VDD-good holds
+* SN closed for up to 1.2 us (ss_hot), so C_P takes the harness's 62.1 nC from 1.25 to 2.0 us.
+let vdd_v = @vdds[dc]
+alter @vdds[pwl] = [ 0 0 50n $&vdd_v ]
+alter @ipt[pwl] = [ 0 0 1.25u 0 1.3u 88.71m 1.95u 88.71m 2.0u 0 ]
 tran 2n 12.6u 0 2n
-let vh = v(vdds)[0] / 2
+let vh = v(vdds)[length(v(vdds)) - 1] / 2
 let agb = v(xs.agb) - v(vdda)
 let ppg = v(xs.ppg) - v(vdda)
 * energize start (park opens, then A closes), and flip start
