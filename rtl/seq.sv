@@ -2,9 +2,33 @@
 // seq.sv   phase sequencer of himmel-flip
 // =============================================================================
 
+// -----------------------------------------------------------------------------
+// States
+// -----------------------------------------------------------------------------
+
+package seq_states;
+
+// Codes by hand: every transition of normal operation changes one bit, so no
+// decoded output (a, clr, syn, trk) can glitch through a third state's code.
+// Bit 3 is low in ENERGIZE and BOOST alone, and resets hit everywhere else.
+typedef enum logic [3:0] {
+  RESET    = 4'b1111,
+  BLANK    = 4'b1101,
+  IDLE     = 4'b1100,
+  ENERGIZE = 4'b0100,
+  BOOST    = 4'b0101,
+  FLIP0    = 4'b1110,
+  FLIP     = 4'b1010,
+  SETTLE   = 4'b1011,
+  SYNC     = 4'b1001
+} state_t;
+
+endpackage
+
 module seq (
     input  logic       clk,       // host clock, 4 MHz, runs only while clk_req is high
     input  logic       rst_n,
+    input  logic       por_n,     // VDD good, asynchronous, low resets every flop
     input  logic [2:0] ew,        // energize width, (ew + 1) clocks
     input  logic [3:0] fw,        // flip width, (16 + fw) clocks
     input  logic       peak,      // PKDET, low while trk is high
@@ -30,24 +54,7 @@ module seq (
     output logic       dcdc_en
 );
 
-  // ---------------------------------------------------------------------------
-  // States
-  // ---------------------------------------------------------------------------
-
-  // Codes by hand: every transition of normal operation changes one bit, so no
-  // decoded output (a, clr, syn, trk) can glitch through a third state's code.
-  // Bit 3 is low in ENERGIZE and BOOST alone, and resets hit everywhere else.
-  typedef enum logic [3:0] {
-    RESET    = 4'b1111,
-    BLANK    = 4'b1101,
-    IDLE     = 4'b1100,
-    ENERGIZE = 4'b0100,
-    BOOST    = 4'b0101,
-    FLIP0    = 4'b1110,
-    FLIP     = 4'b1010,
-    SETTLE   = 4'b1011,
-    SYNC     = 4'b1001
-  } state_t;
+  import seq_states::*;
 
   localparam logic [5:0] BLANK_CLOCKS  = 6'd63;  // 16 us
   localparam logic [5:0] RESET_CLOCKS  = 6'd15;
@@ -60,11 +67,13 @@ module seq (
   logic       pol, run_en, xfer_seen, arm, hit, armed;
   logic       rst_m, rst_s, peak_m, peak_s, xfer_m, xfer_s, hit_m, hit_s, pn_s;
 
-  wire zc       = pol ? zcp : zcn;
-  wire zc_armed = zc && arm;
-  wire a_on     = (state == ENERGIZE) || (state == FLIP);
-  wire b_on     = (state == BOOST);
-  wire floats   = (state == FLIP0) || (state == FLIP) || (state == SETTLE) || (state == SYNC);
+  wire zc          = pol ? zcp : zcn;
+  wire zc_armed    = zc && arm;
+  wire a_on        = (state == ENERGIZE) || (state == FLIP);
+  wire b_on        = (state == BOOST);
+  wire floats      = (state == FLIP0) || (state == FLIP) || (state == SETTLE) || (state == SYNC);
+  wire armed_clear = trk || !por_n;
+  wire hit_clear   = state[3] || !por_n;
 
   // ---------------------------------------------------------------------------
   // Clock-free flops
@@ -73,8 +82,8 @@ module seq (
   // PEAK falls once V_H has risen by the arming margin after the lock is
   // released; only a PEAK seen after that counts, so a V_H that only falls
   // never flips and never wakes the clock.
-  always_ff @(negedge peak or posedge trk) begin
-    if (trk) armed <= 1'b0;
+  always_ff @(negedge peak or posedge armed_clear) begin
+    if (armed_clear) armed <= 1'b0;
     else     armed <= 1'b1;
   end
 
@@ -82,8 +91,8 @@ module seq (
   // included. The reset ends a clock before arm can rise. Released by arm
   // itself, it would end one gate ahead of the clock edge, inside the flop's
   // recovery time.
-  always_ff @(posedge zc_armed or posedge state[3]) begin
-    if (state[3]) hit <= 1'b0;
+  always_ff @(posedge zc_armed or posedge hit_clear) begin
+    if (hit_clear) hit <= 1'b0;
     else          hit <= 1'b1;
   end
 
@@ -93,121 +102,143 @@ module seq (
 
   // Every event ends in at least 64 clocks of BLANK with trk high, which
   // flushes these before the clock stops.
-  always_ff @(posedge clk) begin
-    rst_m  <= rst_n;          rst_s  <= rst_m;
-    peak_m <= peak && armed;  peak_s <= peak_m;
-    xfer_m <= xfer;           xfer_s <= xfer_m;
-    hit_m  <= hit;            hit_s  <= hit_m;
-    pn_s   <= pn;
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      rst_m  <= 1'b0;  rst_s  <= 1'b0;
+      peak_m <= 1'b0;  peak_s <= 1'b0;
+      xfer_m <= 1'b0;  xfer_s <= 1'b0;
+      hit_m  <= 1'b0;  hit_s  <= 1'b0;
+      pn_s   <= 1'b0;
+    end else begin
+      rst_m  <= rst_n;          rst_s  <= rst_m;
+      peak_m <= peak && armed;  peak_s <= peak_m;
+      xfer_m <= xfer;           xfer_s <= xfer_m;
+      hit_m  <= hit;            hit_s  <= hit_m;
+      pn_s   <= pn;
+    end
   end
 
   // ---------------------------------------------------------------------------
   // Phases
   // ---------------------------------------------------------------------------
 
-  always_ff @(posedge clk) begin
-    if (state == IDLE) tmr <= 6'd0;
-    else               tmr <= tmr + 6'd1;
+  // POR_N resets at once and with no clock; RST_N acts only through its
+  // synchroniser, so a flip under way still runs out its count. POR_N's
+  // release is not synchronised: in RESET every flop but tmr[0] loads its own
+  // reset value, so a flop that misses the first edge changes nothing.
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      state     <= RESET;
+      tmr       <= 6'd0;
+      count     <= 3'd0;
+      run_en    <= 1'b0;
+      xfer_seen <= 1'b0;
+      arm       <= 1'b0;
+      pol       <= 1'b1;
+    end else begin
+      if (state == IDLE) tmr <= 6'd0;
+      else               tmr <= tmr + 6'd1;
 
-    case (state)
-      RESET: begin
-        tmr       <= (tmr == RESET_CLOCKS) ? RESET_CLOCKS : tmr + 6'd1;
-        count     <= 3'd0;
-        run_en    <= 1'b0;
-        xfer_seen <= 1'b0;
-        arm       <= 1'b0;
-        pol       <= 1'b1;
-        if (rst_s && tmr == RESET_CLOCKS) begin
-          state <= BLANK;
+      case (state)
+        RESET: begin
+          tmr       <= (tmr == RESET_CLOCKS) ? RESET_CLOCKS : tmr + 6'd1;
+          count     <= 3'd0;
+          run_en    <= 1'b0;
+          xfer_seen <= 1'b0;
+          arm       <= 1'b0;
+          pol       <= 1'b1;
+          if (rst_s && tmr == RESET_CLOCKS) begin
+            state <= BLANK;
+            tmr   <= 6'd0;
+          end
+        end
+
+        BLANK: begin
+          if (!rst_s) begin
+            state <= RESET;
+            tmr   <= 6'd0;
+          end else if (tmr == BLANK_CLOCKS) begin
+            state <= IDLE;
+          end
+        end
+
+        IDLE: begin
+          if (!rst_s) begin
+            state <= RESET;
+          end else if (peak_s) begin
+            if (run_en && !xfer_seen) state <= RESET;
+            else                       state <= FLIP0;
+          end else if (xfer_s && dcdc_en) begin
+            state     <= ENERGIZE;
+            xfer_seen <= 1'b1;
+          end
+        end
+
+        // transfer
+        ENERGIZE: begin
+          if (!rst_s || tmr[2:0] == ew) begin
+            state <= BOOST;
+            tmr   <= 6'd0;
+          end
+        end
+
+        // Armed from the first clock, 0.25 us after B closes, by which time the
+        // ZCD's output has settled low. B itself opens on hit, clock-free.
+        BOOST: begin
+          arm <= 1'b1;
+          if (hit_s || tmr == B_TIMEOUT) begin
+            arm   <= 1'b0;
+            state <= BLANK;
+            tmr   <= 6'd0;
+          end
+        end
+
+        // flip
+        FLIP0: begin
+          if (rst_s) state <= FLIP;
+          else       state <= RESET;
+          tmr <= 6'd0;
+        end
+
+        // A reset waits for the count, because A opening early leaves up to
+        // 24 mA in L for the park to take.
+        FLIP: begin
+          if (tmr[4:0] == {1'b0, fw} + 5'd15) begin
+            state <= SETTLE;
+            tmr   <= 6'd0;
+          end
+        end
+
+        // The count (and with it CH1, CH2, REF2) moves one clock before SYN
+        // rises, so the generator's clear (SYN and CH1, SYN and CH2) never sees
+        // SYN next to a select that is about to change.
+        SETTLE: begin
+          if (!rst_s) begin
+            state <= RESET;
+            tmr   <= 6'd0;
+          end else if (tmr == SETTLE_CLOCKS) begin
+            state <= SYNC;
+            tmr   <= 6'd0;
+          end else if (tmr == SETTLE_CLOCKS - 6'd1) begin
+            count <= count + 3'd1;
+          end
+        end
+
+        SYNC: begin
+          xfer_seen <= 1'b0;
+          pol       <= pn_s;
+          if (count == 3'd2) run_en <= 1'b1;
+          if (rst_s) state <= BLANK;
+          else       state <= RESET;
           tmr   <= 6'd0;
         end
-      end
 
-      BLANK: begin
-        if (!rst_s) begin
+        default: begin
           state <= RESET;
           tmr   <= 6'd0;
-        end else if (tmr == BLANK_CLOCKS) begin
-          state <= IDLE;
         end
-      end
-
-      IDLE: begin
-        if (!rst_s) begin
-          state <= RESET;
-        end else if (peak_s) begin
-          if (run_en && !xfer_seen) state <= RESET;
-          else                       state <= FLIP0;
-        end else if (xfer_s && dcdc_en) begin
-          state     <= ENERGIZE;
-          xfer_seen <= 1'b1;
-        end
-      end
-
-      // transfer
-      ENERGIZE: begin
-        if (!rst_s || tmr[2:0] == ew) begin
-          state <= BOOST;
-          tmr   <= 6'd0;
-        end
-      end
-
-      // Armed from the first clock, 0.25 us after B closes, by which time the
-      // ZCD's output has settled low. B itself opens on hit, clock-free.
-      BOOST: begin
-        arm <= 1'b1;
-        if (hit_s || tmr == B_TIMEOUT) begin
-          arm   <= 1'b0;
-          state <= BLANK;
-          tmr   <= 6'd0;
-        end
-      end
-
-      // flip
-      FLIP0: begin
-        if (rst_s) state <= FLIP;
-        else       state <= RESET;
-        tmr <= 6'd0;
-      end
-
-      // A reset waits for the count, because A opening early leaves up to
-      // 24 mA in L for the park to take.
-      FLIP: begin
-        if (tmr[4:0] == {1'b0, fw} + 5'd15) begin
-          state <= SETTLE;
-          tmr   <= 6'd0;
-        end
-      end
-
-      // The count (and with it CH1, CH2, REF2) moves one clock before SYN
-      // rises, so the generator's clear (SYN and CH1, SYN and CH2) never sees
-      // SYN next to a select that is about to change.
-      SETTLE: begin
-        if (!rst_s) begin
-          state <= RESET;
-          tmr   <= 6'd0;
-        end else if (tmr == SETTLE_CLOCKS) begin
-          state <= SYNC;
-          tmr   <= 6'd0;
-        end else if (tmr == SETTLE_CLOCKS - 6'd1) begin
-          count <= count + 3'd1;
-        end
-      end
-
-      SYNC: begin
-        xfer_seen <= 1'b0;
-        pol       <= pn_s;
-        if (count == 3'd2) run_en <= 1'b1;
-        if (rst_s) state <= BLANK;
-        else       state <= RESET;
-        tmr   <= 6'd0;
-      end
-
-      default: begin
-        state <= RESET;
-        tmr   <= 6'd0;
-      end
-    endcase
+      endcase
+    end
   end
 
   // ---------------------------------------------------------------------------

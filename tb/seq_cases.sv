@@ -6,6 +6,7 @@
 `timescale 1ns/1ps
 module seq_cases;
   logic clk = 0, rst_n = 0, peak = 0, xfer = 0, pn = 1, zcp = 0, zcn = 0, half = 0;
+  logic por_n, host_on = 0;
   logic [2:0] ew = 3; logic [3:0] fw = 12;
   wire clk_req, sp, sn, a, bp, bn, zenp, zenn, trk, syn, ch1, ch2, ref2, clr, dcdc_en;
   seq dut (.*);
@@ -15,7 +16,10 @@ module seq_cases;
   // Host and analog blocks
   // ---------------------------------------------------------------------------
 
-  always #125 if (clk_req || clk) clk = !clk;
+  always #125 if ((clk_req && host_on) || clk) clk = !clk;
+
+  int clk_edges = 0;
+  always @(posedge clk) clk_edges++;
 
   // PKDET: held low while locked, high after the release until armed
   always @(posedge trk) peak = 0;
@@ -82,6 +86,37 @@ module seq_cases;
           $sformatf("B lasted %0.1f ns, current zero at %0d ns (timeout is 4000)", length, crossing));
   endtask
 
+  // Power-up with the clock stopped: a state code and a spread of the other
+  // flops are deposited, then POR_N falls and every output and flop must take
+  // its reset value with no clock edge. hit and armed are deposited high only
+  // where their own clears are low, as the clears are levels in silicon.
+  task power_up_from(string name, logic [3:0] code);
+    int edges;
+    edges = clk_edges;
+    por_n = 1; half = 1; #100;
+    force dut.pol = 0;       #1 release dut.pol;
+    force dut.count = 2;     #1 release dut.count;
+    force dut.tmr = 37;      #1 release dut.tmr;
+    force dut.run_en = 1;    #1 release dut.run_en;
+    force dut.xfer_seen = 1; #1 release dut.xfer_seen;
+    force dut.arm = 1;       #1 release dut.arm;
+    force dut.rst_s = 1;     #1 release dut.rst_s;
+    force dut.peak_s = 1;    #1 release dut.peak_s;
+    force dut.hit_s = 1;     #1 release dut.hit_s;
+    force dut.state = seq_states::state_t'(code);  #1 release dut.state;
+    force dut.hit = !code[3] && code != 4'b0100 && code != 4'b0101;  #1 release dut.hit;
+    force dut.armed = (code == 4'b1100);                            #1 release dut.armed;
+    #100 por_n = 0; #1;
+    check({"power_up_from_", name},
+          !a && !bp && !bn && !zenp && !zenn && sp && sn && clr && trk && !syn && !ch1 && !ch2 && ref2 && !dcdc_en
+          && dut.state == 4'b1111 && dut.tmr == 0 && dut.count == 0 && dut.pol && !dut.run_en && !dut.xfer_seen
+          && !dut.arm && !dut.hit && !dut.armed && !dut.rst_s && !dut.peak_s && !dut.hit_s && clk_edges == edges,
+          $sformatf("a=%b bp=%b bn=%b zenp=%b zenn=%b sp=%b sn=%b clr=%b trk=%b syn=%b ch=%b%b ref2=%b en=%b state=%b tmr=%0d count=%0d pol=%b hit=%b armed=%b clock edges %0d",
+                    a, bp, bn, zenp, zenn, sp, sn, clr, trk, syn, ch1, ch2, ref2, dcdc_en, dut.state, dut.tmr, dut.count,
+                    dut.pol, dut.hit, dut.armed, clk_edges - edges));
+    #100;
+  endtask
+
   task automatic flip_at_peak();
     #50000 arm();
     #50000 crest();
@@ -95,6 +130,21 @@ module seq_cases;
   int b0, r0, f0;
   realtime t0, t1, t_ground;
   initial begin
+    por_n = 0;
+    power_up_from("reset", 4'b1111);
+    power_up_from("blank", 4'b1101);
+    power_up_from("idle", 4'b1100);
+    power_up_from("energize", 4'b0100);
+    power_up_from("boost", 4'b0101);
+    power_up_from("flip0", 4'b1110);
+    power_up_from("flip", 4'b1010);
+    power_up_from("settle", 4'b1011);
+    power_up_from("sync", 4'b1001);
+    power_up_from("unused_0111", 4'b0111);
+    half = 0; #1100 zcp = 0; zcn = 0;
+
+    // VDD good, then the host's reset
+    #1000 por_n = 1; host_on = 1;
     #3000 rst_n = 1;
     wait (!trk);
     check("reset_grounds_then_releases", sp && !sn && !clr, $sformatf("sp=%b sn=%b clr=%b", sp, sn, clr));
@@ -172,6 +222,14 @@ module seq_cases;
           $sformatf("PT grounded %0.1f ns after A opened", t_ground - a_fall));
     #2000 rst_n = 1;
     wait (!trk);
+
+    // VDD lost 3.5 us into a flip: A opens at once, with no clock
+    #50000 arm(); #50000 crest();
+    wait (a); #3500 por_n = 0; #1;
+    check("por_mid_flip_opens_a_at_once", !a && clr && sp && sn, $sformatf("a=%b clr=%b sp=%b sn=%b", a, clr, sp, sn));
+    #2000 por_n = 1;
+    wait (!trk); #1;
+    check("restart_after_por", !clr && sp != sn && !ch1 && !ch2 && ref2, $sformatf("clr=%b sp=%b sn=%b ch1=%b ch2=%b", clr, sp, sn, ch1, ch2));
 
     check("selects_still_during_syn", select_moves_in_syn == 0,
           $sformatf("CH1, CH2 or REF2 differed %0d times between SYN and the half period after it", select_moves_in_syn));

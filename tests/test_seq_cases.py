@@ -7,7 +7,7 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CHECKS = 21
+CHECKS = 33
 
 
 def run_cases(tmp_path):

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/seq_equivalence.txt"
 VIEW = ROOT / "build/seq/seq_xspice.spice"
 
-INPUTS = ["rst_n", "ew", "fw", "peak", "xfer", "pn", "zcp", "zcn", "half"]
+INPUTS = ["rst_n", "por_n", "ew", "fw", "peak", "xfer", "pn", "zcp", "zcn", "half"]
 OUTPUTS = ["clk_req", "sp", "sn", "a", "bp", "bn", "zenp", "zenn", "trk", "syn", "ch1", "ch2", "ref2", "clr",
            "dcdc_en"]
 STATES = ["RESET", "BLANK", "IDLE", "ENERGIZE", "BOOST", "FLIP0", "FLIP", "SETTLE", "SYNC"]
@@ -61,7 +61,7 @@ def sample_times(end):
 
 def run_rtl(events, end, folder):
     lines = ["`timescale 1ns/1ps", "module equivalence;",
-             "  logic osc = 0, enable = 0, rst_n, peak, xfer, pn, zcp, zcn, half;",
+             "  logic osc = 0, enable = 0, rst_n, por_n, peak, xfer, pn, zcp, zcn, half;",
              "  logic [2:0] ew; logic [3:0] fw;",
              "  wire clk = osc & enable;",
              f"  wire {', '.join(OUTPUTS)};",
