@@ -4,7 +4,10 @@ powerup bench: VDD rises from 0 with V_S at 3.0 V and every level shifter's latc
 * value between 1 us and 11 us, as the sequencer's outputs in reset (SP, SN high; A, BP, BN low)
 * follow it through kit buffers on VDD. Each level shifter's latch starts in the state that would
 * do harm if it reached the switches: A, BP and BN closed, SP and SN open. The VDD-good detector
-* must hold A and both output PMOS open and SP, SN and the park closed until VDD is up.
+* must hold A and both output PMOS open and SP, SN and the park closed until VDD is up, and
+* POR_N low until then. POR_N's load is the sequencer's input buffer and wire as 25 fF: a kit
+* buffer there, its output unloaded, threw the operating point onto ngspice's transient
+* fallback at ff_hot (OK started high).
 * Figures: ics_max_ma      largest current from the storage node into the stage's VS pin (VAM),
 *                          from 50 ns on (the first 50 ns release the bench's initial conditions)
 *          vdd_at_ok_v     VDD when OK rises (half of V_DDA)
@@ -32,7 +35,8 @@ XBN sn vdds vdds 0 sg13g2_buf_2
 XBA a 0 vdds 0 sg13g2_buf_2
 XBB bp 0 vdds 0 sg13g2_buf_2
 XBC bn 0 vdds 0 sg13g2_buf_2
-XS pp pn lp ln vsi vh vdda vdds 0 sp sn a bp bn ib pwrstage
+CPOR por_n 0 25f
+XS pp pn lp ln vsi vh vdda vdds 0 sp sn a bp bn ib por_n pwrstage
 .ic v(xs.xla.x)=3.0 v(xs.xla.xb)=0 v(xs.xlbp.x)=3.0 v(xs.xlbp.xb)=0 v(xs.xlbn.x)=3.0 v(xs.xlbn.xb)=0
 + v(xs.xlsp.x)=0 v(xs.xlsp.xb)=3.0 v(xs.xlsn.x)=0 v(xs.xlsn.xb)=3.0
 .nodeset v(xs.ok)=0 v(xs.xok.d)=3.0

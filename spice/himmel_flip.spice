@@ -14,7 +14,7 @@
 + EW_0 EW_1 EW_2 FW_0 FW_1 FW_2 FW_3 DCDC_EN
 
 * power stage: eight switches, five level-shifting drivers, V_H and V_DDA selectors, decap
-xpwr PT_P PT_N LX_P LX_N VS vh vdda VDD VSS sp sn a bp bn ib_sel pwrstage
+xpwr PT_P PT_N LX_P LX_N VS vh vdda VDD VSS sp sn a bp bn ib_sel por_n pwrstage
 
 * bias: IBIAS (100 nA) mirrored to six sinks of 10 nA (the last one biases the V_DDA selector)
 * sensing chain
@@ -28,8 +28,8 @@ xzc LX_P LX_N zenp zenn zcp zcn VDD VSS ib_zc zcd
 * the technique: half-time generator
 xht syn ch1 ch2 ref2 clr half VDD VSS ib_ht htgen
 
-* phase sequencer (sg13g2 standard cells)
-xseq CLK RST_N EW_0 EW_1 EW_2 FW_0 FW_1 FW_2 FW_3 peak xfer pn zcp zcn half
+* phase sequencer (sg13g2 standard cells), reset by POR_N while VDD is not good
+xseq CLK RST_N por_n EW_0 EW_1 EW_2 FW_0 FW_1 FW_2 FW_3 peak xfer pn zcp zcn half
 + CLK_REQ sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr DCDC_EN VDD VSS seq
 
 * wire load estimates: sequencer to power-stage drivers and analog blocks, ~150 um of Metal2
@@ -39,6 +39,7 @@ cw_sn sn VSS 20f
 cw_a a VSS 20f
 cw_bp bp VSS 20f
 cw_bn bn VSS 20f
+cw_por por_n VSS 20f
 cw_vh vh VSS 30f
 cw_vdiv vdiv VSS 15f
 cw_half half VSS 15f

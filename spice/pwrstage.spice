@@ -12,11 +12,13 @@
 * The park closes as soon as A is sensed open (AOFF); a B phase's two switches wait ~1.5 ns
 * longer (AOFFD), so the inductor's current has begun to swing both LX nodes and neither node
 * is pulled past a rail through the MIM between them.
-* VDD-good (vddok) holds A and both PMOS open and SP, SN and the park closed until VDD is up.
+* VDD-good (vddok) holds A and both PMOS open and SP, SN and the park closed until VDD is up,
+* and its copy in the VDD domain (POR_N) holds the sequencer in reset until then.
 * Ports: PT_P, PT_N transducer; LX_P, LX_N inductor; VS storage node; VH, VDDA outputs of
 *        maxsel; VDD control supply; VSS ground; SP, SN, A, BP, BN VDD-domain logic from the
-*        sequencer, high = closed; IB bias input of maxsel (the bias block sinks 10 nA)
-.subckt pwrstage PT_P PT_N LX_P LX_N VS VH VDDA VDD VSS SP SN A BP BN IB
+*        sequencer, high = closed; IB bias input of maxsel (the bias block sinks 10 nA);
+*        POR_N VDD-domain output to the sequencer, low while VDD is not good
+.subckt pwrstage PT_P PT_N LX_P LX_N VS VH VDDA VDD VSS SP SN A BP BN IB POR_N
 * --- flip / energize switches
 XTGP PT_P LX_P AG AGB VDDA VSS tg
 XTGN PT_N LX_N AG AGB VDDA VSS tg
@@ -36,6 +38,7 @@ XLBN BN OKB VSS BNY BNYB VDDA VDD VSS lshift
 XLSP SP VSS OKB SPY SPYB VDDA VDD VSS lshift
 XLSN SN VSS OKB SNY SNYB VDDA VDD VSS lshift
 XOK OK OKB VDDA VDD VSS vddok
+XPOR OK OKB POR_N VDD VSS por_shift
 * --- drivers. Loads: A: G 2 x 5000 um HV NMOS (~27 pF), GB 2 x 3000 um HV PMOS (~16 pF);
 * ground switch: G 800 um NMOS (~2.2 pF), on edge fast for the park (60 um pull-up);
 * output PMOS: GB 2600 um (~7 pF), off edge fast (90 um pull-up); SP, SN: 60 um NMOS (~0.2 pF)
