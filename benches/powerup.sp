@@ -11,6 +11,7 @@ powerup bench: VDD rises from 0 with V_S at 3.0 V and every level shifter's latc
 * Figures: ics_max_ma      largest current from the storage node into the stage's VS pin (VAM),
 *                          from 50 ns on (the first 50 ns release the bench's initial conditions)
 *          vdd_at_ok_v     VDD when OK rises (half of V_DDA)
+*          vdd_at_por_v    VDD when POR_N, the sequencer's reset, first rises through 0.5 V
 *          ag_max_v        highest gate voltage of A before OK (NMOS half)
 *          pgb_min_v       lowest gate of either output PMOS before OK, less V_DDA
 *          park_min_v      lowest gate of either ground switch of LX before OK
@@ -42,13 +43,14 @@ XS pp pn lp ln vsi vh vdda vdds 0 sp sn a bp bn ib por_n pwrstage
 .nodeset v(xs.ok)=0 v(xs.xok.d)=3.0
 .control
 set num_threads=1
-save vs i(vam) vdda vdds lp ln pp pn xs.ok xs.ag xs.ppg xs.png xs.npg xs.nng
+save vs i(vam) vdda vdds lp ln pp pn xs.ok xs.ag xs.ppg xs.png xs.npg xs.nng por_n
 tran 1n 16u 0 1n
 let ics = abs(i(vam))
 meas tran ics_max max ics from=50n to=16u
 let ics_max_ma = ics_max * 1e3
 meas tran t_ok when v(xs.ok)=1.5 rise=1
 meas tran vdd_at_ok_v find v(vdds) when v(xs.ok)=1.5 rise=1
+meas tran vdd_at_por_v find v(vdds) when v(por_n)=0.5 rise=1
 meas tran ag_max_v max v(xs.ag) from=50n to=$&t_ok
 let pgbp = v(xs.ppg) - v(vdda)
 let pgbn = v(xs.png) - v(vdda)
