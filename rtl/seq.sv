@@ -84,7 +84,7 @@ module seq (
   // never flips and never wakes the clock.
   always_ff @(negedge peak or posedge armed_clear) begin
     if (armed_clear) armed <= 1'b0;
-    else     armed <= 1'b1;
+    else             armed <= 1'b1;
   end
 
   // End of B on the comparator once armed, a ZCD already high at the arming
@@ -93,7 +93,7 @@ module seq (
   // recovery time.
   always_ff @(posedge zc_armed or posedge hit_clear) begin
     if (hit_clear) hit <= 1'b0;
-    else          hit <= 1'b1;
+    else           hit <= 1'b1;
   end
 
   // ---------------------------------------------------------------------------
@@ -124,8 +124,9 @@ module seq (
 
   // POR_N resets at once and with no clock; RST_N acts only through its
   // synchroniser, so a flip under way still runs out its count. POR_N's
-  // release is not synchronised: in RESET every flop but tmr[0] loads its own
-  // reset value, so a flop that misses the first edge changes nothing.
+  // release is not synchronised: in RESET these flops reload their reset
+  // values and tmr counts up from 0, so a flop that misses the first edge
+  // after the release costs at most one clock of RESET.
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
       state     <= RESET;

@@ -111,7 +111,8 @@ module seq_cases;
           !a && !bp && !bn && !zenp && !zenn && sp && sn && clr && trk && !syn && !ch1 && !ch2 && ref2 && !dcdc_en
           && dut.state == 4'b1111 && dut.tmr == 0 && dut.count == 0 && dut.pol && !dut.run_en && !dut.xfer_seen
           && !dut.arm && !dut.hit && !dut.armed && !dut.rst_s && !dut.peak_s && !dut.hit_s && clk_edges == edges,
-          $sformatf("a=%b bp=%b bn=%b zenp=%b zenn=%b sp=%b sn=%b clr=%b trk=%b syn=%b ch=%b%b ref2=%b en=%b state=%b tmr=%0d count=%0d pol=%b hit=%b armed=%b clock edges %0d",
+          $sformatf({"a=%b bp=%b bn=%b zenp=%b zenn=%b sp=%b sn=%b clr=%b trk=%b syn=%b ch=%b%b ref2=%b en=%b ",
+                     "state=%b tmr=%0d count=%0d pol=%b hit=%b armed=%b clock edges %0d"},
                     a, bp, bn, zenp, zenn, sp, sn, clr, trk, syn, ch1, ch2, ref2, dcdc_en, dut.state, dut.tmr, dut.count,
                     dut.pol, dut.hit, dut.armed, clk_edges - edges));
     #100;
@@ -229,7 +230,8 @@ module seq_cases;
     check("por_mid_flip_opens_a_at_once", !a && clr && sp && sn, $sformatf("a=%b clr=%b sp=%b sn=%b", a, clr, sp, sn));
     #2000 por_n = 1;
     wait (!trk); #1;
-    check("restart_after_por", !clr && sp != sn && !ch1 && !ch2 && ref2, $sformatf("clr=%b sp=%b sn=%b ch1=%b ch2=%b", clr, sp, sn, ch1, ch2));
+    check("restart_after_por", !clr && sp != sn && !ch1 && !ch2 && ref2,
+          $sformatf("clr=%b sp=%b sn=%b ch1=%b ch2=%b", clr, sp, sn, ch1, ch2));
 
     check("selects_still_during_syn", select_moves_in_syn == 0,
           $sformatf("CH1, CH2 or REF2 differed %0d times between SYN and the half period after it", select_moves_in_syn));

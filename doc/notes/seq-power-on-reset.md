@@ -20,8 +20,9 @@ domain, that resets every flop while VDD is not good:
    own clears. Yosys maps the set flops (the state and pol) onto sg13g2_dfrbpq_1 with
    inverters at D and Q, so the sequencer keeps 28 flops of one kit cell and its XSPICE view
    needs no new cell. RST_N stays synchronous.
-2. POR_N's release is not synchronised to the clock. That is harmless, because in RESET every
-   flop but tmr[0] loads its own reset value, and RESET lasts at least 16 clocks.
+2. POR_N's release is not synchronised to the clock. That is harmless, because in RESET the
+   flops reload their reset values and the timer counts up from 0, so a flop that misses the
+   first edge after the release costs at most one clock of RESET.
 3. The new cell por_shift, inside pwrstage beside vddok, shifts OK and OKB down to VDD. Two
    HV NMOS gated by OK and OKB set and reset a latch of long LV devices on VDD, so OK and OKB
    only drive gates and no current flows from V_DDA into VDD. The latch is a full one, since
