@@ -35,7 +35,8 @@ XBS1 sp1 sp1i vdds 0 sg13g2_buf_2
 XBN1 sn1 sn1i vdds 0 sg13g2_buf_2
 XBA1 a1 a1i vdds 0 sg13g2_buf_2
 XBB1 bp1 b1i vdds 0 sg13g2_buf_2
-XS1 pp1 pn1 lp1 ln1 vs1 vh1 vdda1 vdds 0 sp1 sn1 a1 bp1 0 ib1 pwrstage
+XS1 pp1 pn1 lp1 ln1 vs1 vh1 vdda1 vdds 0 sp1 sn1 a1 bp1 0 ib1 por1 pwrstage
+CPOR1 por1 0 25f
 .ic v(pp1)=2.7 v(pn1)=0 v(lp1)=0 v(ln1)=0 v(vs1)={vs} v(vdda1)=2.7 v(vh1)=2.7
 * ---------- part 2
 VPP pp2 0 PWL(0 0 12u 0 62u 2.9 112u 0 200u 0)

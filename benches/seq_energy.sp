@@ -63,7 +63,8 @@ rzp    zcp    0      10k
 rzn    zcn    0      10k
 rhf    half   0      10k
 
-xseq clk rst_n ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
+* POR_N held high: VDD is good throughout (the power-on reset is judged in bench powerup)
+xseq clk rst_n vdd ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
 + clk_req sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr dcdc_en keep vdd 0 seq
 
 * -----------------------------------------------------------------------------

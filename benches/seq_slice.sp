@@ -30,7 +30,8 @@ rpn pn 0 10k
 rzp zcp 0 10k
 rzn zcn 0 10k
 rhf half 0 10k
-xseq clk rst_n ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
+* POR_N held high: VDD is good throughout (the power-on reset is judged in bench powerup)
+xseq clk rst_n vdd ew_0 ew_1 ew_2 fw_0 fw_1 fw_2 fw_3 peak xfer pn zcp zcn half
 + clk_req sp sn a bp bn zenp zenn trk syn ch1 ch2 ref2 clr dcdc_en keep vdd 0 seq
 * each output loaded with a kit buffer input (its next stage, a level shifter or a gate)
 xl1 l1 clk_req vddb 0 sg13g2_buf_1

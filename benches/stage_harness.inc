@@ -32,4 +32,6 @@ VB bi 0 PWL(0 0 3.1u 0 3.105u {vdd} 4.085u {vdd} 4.09u 0)
 XBS sp spi vdds 0 sg13g2_buf_2
 XBA a ai vdds 0 sg13g2_buf_2
 XBB bp bi vdds 0 sg13g2_buf_2
-XS pp pn lp ln vsi vh vdda vdds 0 sp 0 a bp 0 ib pwrstage
+XS pp pn lp ln vsi vh vdda vdds 0 sp 0 a bp 0 ib por_n pwrstage
+* POR_N into the sequencer's reset pin: ~150 um of Metal2 and a cell input
+CPOR por_n 0 25f

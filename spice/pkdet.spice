@@ -9,11 +9,13 @@ XSH VH  VHS VDDA VSS IB tracker_vsh
 * KICK lifts CT through C_K by 17 to 21 mV (20 to 25 mV on V_H), so PEAK rises at once and
 * falls only once V_H has risen past that: a V_H that stays flat or falls after the release
 * gives PEAK no falling edge, and only a fall while TRK is low arms the detector.
-* KEEP (high from a transfer to the flip) holds KICK up over a transfer's lock, so the tracker
-* takes up V_H again with no new step: the climb after a transfer can be under the margin.
+* KEEP (high from a transfer to the flip) turns the step over at each transfer's release: CT
+* starts 17 to 21 mV under V_H, so PEAK stays low while V_H climbs, however little, and rises
+* at the peak. The lock may also leave CT a few mV above V_H after the energize's drop; the step
+* down covers that, where no step would let PEAK rise at once.
 XTR VHS CT  CT   ZD  TRK VSS ACT KICK IB VDDA VDD VSS IB tracker
-* KICK = ACT or KEEP; while TRK is high CT is tied to V_H, so an edge of KICK there moves nothing
-XKO KICK ACT KEEP VDD VSS sg13g2_or2_1
+* KICK = ACT xor KEEP; while TRK is high CT is tied to V_H, so an edge of KICK there moves nothing
+XKO KICK ACT KEEP VDD VSS sg13g2_xor2_1
 
 * squares ZD to VDD logic: PEAK = ACT and ZD low
 XHC ZD  ACT NC_OUT PEAK VDDA VDD VSS IB hcmp
