@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {vddok: VDD-good detector in the V_DDA domain.
-OK is high once VDD is above about 0.63 V (0.47 to 0.80 V over the corners and V_DDA 1.5
-to 3.6 V, under VDD's least 1.08 V with margin); below that every driver is held safe (A and
+OK is high once VDD is above about 0.63 V at rest (0.47 to 0.80 V over the corners and V_DDA
+1.5 to 3.6 V, under VDD's least 1.08 V with margin); on a 10 us ramp of VDD it rises at 0.76 to
+0.92 V, behind its 17 um MIM (bench powerup). Below that every driver is held safe (A and
 the output PMOS open, SP, SN and the LX park closed), because a level shifter with no VDD
 input powers up at random. The sense NMOS has VDD on its gate and works against a long
 PMOS load; the load only conducts while VDD is good (the sense node then sits near 0), so

@@ -1,10 +1,6 @@
-* himmel_flip: the top cell of the bias-flip rectifier with half-duty-cycle MPPT.
-* Hand-written composition of the blocks of the architecture, section 4; each leaf is its own
-* file in cells/, the sequencer is the kit's standard cells as synthesised from rtl/seq.sv.
-*
-* Ports (architecture, section 3): transducer PT_P PT_N, inductor LX_P LX_N, storage node VS,
-* control supply VDD VSS, bias current pin IBIAS (100 nA sunk), host clock CLK and its request
-* CLK_REQ, reset RST_N, energize width EW[2:0], flip width FW[3:0], DCDC_EN.
+* ------------------------------------------------------------------------------------------
+* himmel_flip.spice  top cell of the bias-flip rectifier
+* ------------------------------------------------------------------------------------------
 .include pwrstage.spice
 .include pkdet.spice
 .include vmth.spice

@@ -1,24 +1,21 @@
-* pwrstage: the eight-switch power stage of himmel-flip with its drivers, LX park and supply
-* selector (architecture, sections 2, 4 and 5).
+* ------------------------------------------------------------------------------------------
+* pwrstage.spice  power stage: switches, drivers, LX park, supply selector
+* ------------------------------------------------------------------------------------------
+.subckt pwrstage PT_P PT_N LX_P LX_N VS VH VDDA VDD VSS SP SN A BP BN IB POR_N
+* Topology
 *  PT_P -- tg -- LX_P --[L]-- LX_N -- tg -- PT_N       flip / energize (A)
 *  PT_N to 0: nsw_pt (SP)      PT_P to 0: nsw_pt (SN)
 *  LX_P to 0: nsw_lx (NSW_BP, on BP or the park)   LX_N to VS: psw (PSW_BP, on BP alone)
 *  LX_N to 0: nsw_lx (NSW_BN, on BN or the park)   LX_P to VS: psw (PSW_BN, on BN alone)
-* LX park: whenever A and both B phases are open, both LX ground switches are closed, so L is
-* shorted and a flip's leftover current circulates and decays instead of ringing on LX.
-* Interlocks, each from the gates themselves (drv_a, drv_n, drv_p): A closes only with both
-* ground switches sensed open; a ground switch closes only with A and its node's output PMOS
-* sensed open; an output PMOS closes only with A and its node's ground switch sensed open.
-* The park closes as soon as A is sensed open (AOFF); a B phase's two switches wait ~1.5 ns
-* longer (AOFFD), so the inductor's current has begun to swing both LX nodes and neither node
-* is pulled past a rail through the MIM between them.
-* VDD-good (vddok) holds A and both PMOS open and SP, SN and the park closed until VDD is up,
-* and its copy in the VDD domain (POR_N) holds the sequencer in reset until then.
-* Ports: PT_P, PT_N transducer; LX_P, LX_N inductor; VS storage node; VH, VDDA outputs of
-*        maxsel; VDD control supply; VSS ground; SP, SN, A, BP, BN VDD-domain logic from the
-*        sequencer, high = closed; IB bias input of maxsel (the bias block sinks 10 nA);
-*        POR_N VDD-domain output to the sequencer, low while VDD is not good
-.subckt pwrstage PT_P PT_N LX_P LX_N VS VH VDDA VDD VSS SP SN A BP BN IB POR_N
+* Whenever A and both B phases are open, both LX ground switches are closed (the park), so a
+* flip's leftover current circulates and decays instead of ringing on LX. Each interlock comes
+* from the gates themselves (drv_a, drv_n, drv_p): A closes only with both ground switches
+* sensed open; a ground switch closes only with A and its node's output PMOS sensed open; an
+* output PMOS closes only with A and its node's ground switch sensed open. The park closes as
+* soon as A is sensed open (AOFF); a B phase's two switches wait ~1.5 ns longer (AOFFD), so the
+* inductor's current has begun to swing both LX nodes and neither is pulled past a rail through
+* the MIM between them. VDD-good holds A and both PMOS open and SP, SN and the park closed until
+* VDD is up, and its copy on VDD (POR_N) holds the sequencer in reset until then.
 * --- flip / energize switches
 XTGP PT_P LX_P AG AGB VDDA VSS tg
 XTGN PT_N LX_N AG AGB VDDA VSS tg
@@ -52,8 +49,8 @@ XDSN SNYB OK SNG VDDA VSS drv_s
 * --- supply selector and its decap; HOLD is A's level in the V_DDA domain, ahead of the gates
 XMS PT_P PT_N VS AY VH VDDA VSS IB maxsel
 XDC VDDA VSS decap
-* --- LX capacitance: 12 mA must move each LX node < 1 V in the break-before-make gap
-* (architecture, section 5). In that gap the inductor current drives LX_P down and LX_N
+* --- LX capacitance: 12 mA must move each LX node < 1 V in the break-before-make gap.
+* In that gap the inductor current drives LX_P down and LX_N
 * up, a differential move, so the MIM sits between the two nodes: 103 um x 103 um (~16 pF)
 * plus half of the switches' ~6 pF to ground on each side holds each node to ~0.9 V in 3.3 ns.
 * Across the nodes it charges from PT_P to PT_N when A closes, like a small part of C_P, and
