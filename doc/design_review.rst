@@ -2,9 +2,9 @@ Design review of the architecture
 =================================
 
 The findings of the review of the architecture (DR-1 to DR-12), of a second reading of the
-plan (R2-1 to R2-4), and of the second round after the first whole-circuit runs (DR-13 to
-DR-22), each with the fix that the design carries and the test or run in this project that
-covers it. "Runs" names a bench of signoff/himmel_flip.toml; where that bench does
+plan (R2-1 to R2-4), of the second round after the first whole-circuit runs (DR-13 to DR-22)
+and of the third round after the first runs at every corner (DR-23 to DR-29), each with the
+fix that the design carries and the test or run in this project that covers it. "Runs" names a bench of signoff/himmel_flip.toml; where that bench does
 not run yet the row says so, and the row stands in signoff/pending.
 
 .. list-table::
@@ -141,8 +141,10 @@ not run yet the row says so, and the row stands in signoff/pending.
      - flip efficiency 0.728 at tt and 0.688 at ss_hot on the power stage alone; V_DDA droop
        0.33 V on A's opening edge
      - breaks a row at a corner
-     - the next step of the plan (loop resistance and V_DDA drive at the corners)
-     - flip_efficiency and vdda_margin at five corners in ``system``; open in signoff/pending
+     - not fixed yet: at ss_hot the stage gives 0.697 with its loop at 20.0 ohm, inside the
+       window that should give 0.72 (cause not analysed)
+     - flip_efficiency and vdda_margin at five corners in ``system``; bench ``pwrstage`` own
+       row stage_flip_efficiency; open in signoff/pending
    * - DR-18
      - a reset mid-flip opened A on 24 mA with a 5 ns gap: LX past its rating
      - breaks max_node_v in abuse
@@ -179,6 +181,62 @@ not run yet the row says so, and the row stands in signoff/pending.
        timeout is not built
      - bench ``pkdet`` arming rows; the abuse run with a 5 ms pause is not built
        (signoff/pending)
+   * - DR-23
+     - B ended only on a ZCD edge seen after its arming clock (0.5 to 0.75 us after B
+       closed): a current that reached zero earlier (low V_OC, high V_S) ran B to its 4 us
+       time-out, ~150 nJ lost a transfer
+     - breaks the stretch row
+     - rtl/seq.sv: B armed from its first clock (0.25 us); ``hit`` set clock-free on the ZCD
+       once armed, a ZCD already high at the arming included, and synchronised to end the state
+     - tb/seq_cases.sv in Icarus: zero current at 0.15, 0.3, 0.5 and 0.7 us after B closes;
+       bench ``zcd`` own row zcd_armed_low (output low 0.25 to 0.85 us after its enable);
+       ``system`` at the stretch point (V_OC 0.4 V)
+   * - DR-24
+     - every transfer's lock disarmed PKDET and lifted the tracker again: at EW 0 V_H never
+       rose by the margin between transfers and the half period ended with no flip
+     - breaks the circuit at EW 0 and at some operating points
+     - rtl/seq.sv: ``armed`` cleared only on the way to a flip and in reset (flop ``disarm``);
+       output KEEP from the first transfer to SYNC; pkdet: KICK = ACT xor KEEP, so the
+       tracker's step turns over at a transfer's release and PEAK rises at the peak
+     - tb/seq_cases.sv: three transfers at EW 0 then one flip at the crest, a crest just after a
+       transfer; bench ``pkdet`` copy B (trip after a transfer's lock, own row pkdet_trip);
+       the whole circuit at EW 0 is not run yet (signoff/pending)
+   * - DR-25
+     - at V_S 1.5 V and V_OC 0.4 V the flip switches' gates see ~0.75 V of drive at the
+       flip's mid-swing: the flip does not invert
+     - breaks a corner of the V_OC and V_S range
+     - not built: A's gates from a rail of at least ~2.2 V (bootstrap or charge pump)
+     - signoff/pending (flip_drive_low_vs)
+   * - DR-26
+     - the sequencer's flops had no power-on reset and could start in BOOST
+     - breaks some power-ups
+     - rtl/seq.sv: POR_N resets every flop asynchronously; cell por_shift brings VDD-good
+       down to VDD (pwrstage port POR_N); RST_N stays synchronous
+     - tb/seq_cases.sv: power-up from each of the nine state codes and an unused one with the
+       clock stopped; bench ``powerup`` prints vdd_at_por_v; the power-up with the sequencer
+       on transistors started in BOOST is not built (signoff/pending)
+   * - DR-27
+     - ``system`` gave no figure in CI: time-outs, windows of the step guard that held a node
+       resting at VDD = 1.08 V, and 'timestep too small' at ff_hot and ff_cold
+     - breaks CI and every whole-circuit row
+     - the guard's windows follow the corner's supplies; the polarity comparator's output no
+       longer drifts mid-rail after reset (MLK); the bench prints its progress
+     - ``system`` at five corners and the stretch point in ``signoff run``, CPU per corner in the
+       README; the 20-minute goal in signoff/pending while missed
+   * - DR-28
+     - after an energize that left V_H under V_S the selector still held V_H's side, so V_DDA
+       sat below V_S when HOLD let go
+     - breaks the row vdda_margin at every corner
+     - see bench ``maxsel`` and doc/notes (the selector's fix)
+     - ``system`` own row vdda_margin at five corners; bench ``maxsel`` in ``signoff run``
+   * - DR-29
+     - the benches covering DR-2, DR-3, DR-4 and DR-10 were not run by ``signoff run``
+     - coverage not shown in CI
+     - own rows on the ZCD's delay, offset and settling, the divider's flatness and settling,
+       the TG's on-resistance and the flip loop, the stage's flip and transfer efficiency,
+       VMTH's offset and hysteresis, PNCMP's decision and the bias currents; benches ``ls`` and
+       ``pwrstage`` start from VDD = 0
+     - ``signoff run`` runs each at five corners (doc/notes/cover-block-rows.md)
    * - R2-1
      - a half period that ends without a transfer leaves the tracker unable to resume (V_PT
        near 2.5 V after a pause)
@@ -197,8 +255,8 @@ not run yet the row says so, and the row stands in signoff/pending.
    * - R2-3
      - ZCD misses its arming: B connects V_S to ground through L until the timeout
      - wastes ~300 nJ a miss
-     - rtl/seq.sv: LX read above 0 on the third clock of B (one clock after the
-       synchroniser) ends B; below 0 arms it
+     - rtl/seq.sv: B armed from its first clock, and a ZCD already high at the arming ends B
+       at once (DR-23)
      - tb/seq_cases.sv in Icarus (missed_arming_ends_b_early), on the RTL only; a circuit run at
        EW = 0 with the worst offset is not built (signoff/pending)
    * - R2-4

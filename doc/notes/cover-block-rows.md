@@ -98,5 +98,5 @@ every corner.
 Bench ls includes the same harness and still starts with VDD up. At ss_cold its operating point
 takes the same fallback (V_S 1.58 V), and its figures a_b_gap_ns 5.22 and a_pb_gap_ns 5.56 come
 from that state. A run of the ls deck outside signoff with the start above gave 2.84 and 3.08 ns
-at ss_cold (schematic, this branch). Its ls_delay_ns then reads VDD at time 0, so that figure
+at ss_cold (schematic, signoff sim at commit c4aee7e). Its ls_delay_ns then reads VDD at time 0, so that figure
 needs its threshold from VDD's final value.
