@@ -33,7 +33,7 @@ bias bench prints ib_min_na and ib_max_na over its six outputs at 0.2, 1.0, 3.3 
 ## 2. Results
 
 Every figure below comes from `signoff sim signoff/himmel_flip.toml BENCH --corner CORNER` on
-this branch, from the schematic. A figure in bold misses its row.
+commit c4aee7e, from the schematic. A figure in bold misses its row.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ takes its threshold from VDD's final value. The operating point with VDD at 0 co
 gmin stepping at all five corners, with V_S and V_DDA at 2.5 V, and no run uses the fallback.
 
 **Results:** the table below gives every figure of bench ls before the fix (commit 0efb4ec)
-and after it (this branch), from `signoff sim` on the schematic. The limits are 1 to 5 ns for
+and after it (commit a0654c1), from `signoff sim` on the schematic. The limits are 1 to 5 ns for
 a_b_gap_ns, a_pb_gap_ns and pmos_park_gap_ns, and 0.1 to 1.5 ns for park_gap_ns.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |

@@ -24,7 +24,7 @@ that forms the gated clock) ahead of the clock edge it releases, while sg13g2_df
 0.12 ns of recovery with the fastest edges in the typical Liberty (more with slower ones).
 
 Arming on the first clock relies on the ZCD's output being low 0.25 us after its enable. In bench
-zcd (schematic, this branch), which enables the P side with LX_P already at -30 mV and the N side
+zcd (schematic, commit 977105a), which enables the P side with LX_P already at -30 mV and the N side
 at -3 mV, neither output rose after its enable at tt, ff_hot or ss_cold. The highest value from
 the enable on was 6 uV, 10 uV and 6 uV, and zcp_armed (0.25 to 0.85 us after the enable) read
 77 nV, 3.1 uV and 3.4 nV. The outputs next rose at the crossing itself, 11.9 ns after it at tt and

@@ -36,10 +36,10 @@ domain, that resets every flop while VDD is not good:
 The directed cases (tb/seq_cases.sv, Icarus) deposit each of the nine state codes and the
 unused code 4'b0111 with the clock stopped and then pull POR_N low. Every output and every
 flop takes its reset value with no clock edge. RST_N mid-flip still waits for the count, and
-POR_N mid-flip opens A at once. All 33 cases pass on this branch.
+POR_N mid-flip opens A at once. All 33 cases passed at commit 027d9a9.
 
 The table below gives VDD when OK rises through half of V_DDA and when POR_N rises through
-0.5 V, from bench powerup on the schematic (this branch).
+0.5 V, from bench powerup on the schematic (commit 714f60b).
 
 | corner  | vdd_at_ok_v | vdd_at_por_v |
 |---------|-------------|--------------|
