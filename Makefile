@@ -48,7 +48,7 @@ build/seq/seq_xspice.spice: build/seq/seq.json tools/netlist2xspice.py tools/net
 seq-equivalence: seq
 	python3 -m pytest -q -s tests/test_seq_xspice.py tests/test_sg13g2_xspice.py
 
-# signoff sim prints nothing until the end: poll each run's progress.txt (benches/system.py)
+# signoff sim prints nothing until the end: poll the CPU that each run has taken (progress.txt, benches/system.py)
 system: cells seq
 	rm -rf build/system-tt
 	signoff sim signoff/himmel_flip.toml system --corner tt --out build/system-tt & job=$$!; \

@@ -17,16 +17,12 @@ import re
 import subprocess
 import sys
 import threading
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAILURES = ("timestep too small", "error", "aborted", "singular matrix", "no convergence")
 
 # ahead of the corner's header, so that a corner's own value wins (the later .param does)
 DEFAULTS = [".param voc = 0.7"]
-
-# the whole-circuit deck's stop time (its tran line), for the progress lines
-STOP_S = 46.61e-3
 
 
 def environment(name):
@@ -62,26 +58,13 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def start_watched(deck, stop_s, every_s=60):
-    """Starts a long run whose ngspice prints its simulated time ('Reference value', every
-    quarter second, once the deck unsets norefvalue; it reaches the pipe in 4 kB blocks, about
-    every half minute). A thread keeps the last value and another, every every_s seconds,
-    writes simulated time and CPU to progress.txt beside the deck and to this bench's stderr;
-    every other line of ngspice's output goes to the log."""
-    log = open(deck.with_suffix(".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT)
-    state = {"time": 0.0}
+def start_watched(deck, every_s=60):
+    """Starts a long run and, from a thread, writes its CPU time every every_s seconds to
+    progress.txt beside the deck and to this bench's stderr. Its simulated time cannot be read
+    from outside: ngspice prints it only while 'norefvalue' was never set, and signoff's init
+    for these runs sets it."""
+    process, log = start(deck)
     process.done = threading.Event()
-
-    def read():
-        for chunk in iter(lambda: process.stdout.read1(4096), b""):
-            for piece in re.split(r"[\r\n]+", chunk.decode(errors="replace")):
-                found = re.match(r"\s*Reference value\s*:\s*(\S+)", piece)
-                if found:
-                    state["time"] = float(found[1])
-                elif piece.strip():
-                    log.write(piece + "\n")
 
     def report():
         while not process.done.wait(every_s):
@@ -89,12 +72,10 @@ def start_watched(deck, stop_s, every_s=60):
                 cpu = cpu_seconds(process.pid)
             except (OSError, IndexError, ValueError):
                 return
-            line = f"{deck.parent.name}: {state['time'] * 1e3:.3f} of {stop_s * 1e3:.2f} ms simulated, {cpu:.0f} s of CPU"
+            line = f"{deck.parent.name}: {deck.name} running, {cpu:.0f} s of CPU"
             (deck.parent / "progress.txt").write_text(line + "\n")
             print(line, file=sys.stderr, flush=True)
 
-    process.reader = threading.Thread(target=read, daemon=True)
-    process.reader.start()
     threading.Thread(target=report, daemon=True).start()
     return process, log
 
@@ -105,7 +86,6 @@ def finish(process, log, deck):
     process.returncode = os.waitstatus_to_exitcode(status)
     if hasattr(process, "done"):
         process.done.set()
-        process.reader.join()
     log.close()
     text = deck.with_suffix(".log").read_text(errors="replace")
     found = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
@@ -133,7 +113,7 @@ def main():
     system = write_deck(folder, "system", "system.sp", common)
 
     # the energy runs go alongside the long run, on a core of their own
-    runs = [(start(energy), energy), (start_watched(system, STOP_S), system)]
+    runs = [(start(energy), energy), (start_watched(system), system)]
     cpu, texts, failures = {}, {}, []
     for (process, log), deck in runs:
         cpu[deck.stem], texts[deck.stem], failure = finish(process, log, deck)

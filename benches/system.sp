@@ -104,8 +104,6 @@ set num_threads=1
 * power to 0.02 % and every row the same verdict (doc/notes/system-cpu.md).
 * reltol=1e-3 stopped at PKDET's first decision (same note).
 set xtrtol=50
-* simulated time on stderr while the run goes, for benches/system.py's progress lines
-unset norefvalue
 set wr_singlescale
 set wr_vecnames
 * time to 16 digits: edges step at 10 ps a few ms into the run
