@@ -21,6 +21,8 @@ pkdet bench: trip, arming margin and false arming of the peak detector
 * bias block is a 10 nA sink beside 1 Gohm. VDD is fed through 1 ohm onto 100 nF of decap.
 * Figures: trip_mv (A, B), V_H's peak minus V_H at PEAK's rise after arming (B: after the
 * transfer's lock); arm_margin_mv (A), V_H at PEAK's fall minus V_H at TRK's fall;
+* rearm_rise_mv and rearm_us (B), V_H's rise and the time from the transfer's release to
+* PEAK's fall;
 * peak_falls_flat (C) and peak_falls_falling (D, E), falling edges of PEAK while TRK is low,
 * over the whole run.
 * TRK's own rise pulls a high PEAK low; those edges are the lock's and are not counted.
@@ -122,9 +124,13 @@ meas tran vha_trip FIND v(vha) AT=ta_trip
 meas tran ivdda_track AVG i(VMEAS) FROM=0.45m TO=0.58m
 meas tran ivdda_lock  AVG i(VMEAS) FROM=0.1m TO=0.19m
 
-* B: trip after the transfer's lock, with no new arming: the first rise of PEAK after the lock
+* B: after the transfer's lock (TRK falls at 218.01 us) PEAK rises and falls as the tracker
+* settles; V_H's rise until that fall is the arming after a transfer, then the trip
+meas tran vhb_rel  FIND v(vhb) AT=0.21801m
+meas tran tb_arm   WHEN v(peakb)=0.6 FALL=1 FROM=0.21801m
+meas tran vhb_arm  FIND v(vhb) AT=tb_arm
 meas tran vhb_max  MAX v(vhb) FROM=0.3m TO=1.2m
-meas tran tb_trip  WHEN v(peakb)=0.6 RISE=1 FROM=0.2185m
+meas tran tb_trip  WHEN v(peakb)=0.6 RISE=1 FROM=tb_arm
 meas tran vhb_trip FIND v(vhb) AT=tb_trip
 
 let trip_mv = (vha_max - vha_trip)*1000
@@ -133,6 +139,9 @@ let trip_mv = (vhb_max - vhb_trip)*1000
 print trip_mv
 let arm_margin_mv = (vha_arm - vha_rel)*1000
 print arm_margin_mv
+let rearm_rise_mv = (vhb_arm - vhb_rel)*1000
+let rearm_us = (tb_arm - 0.21801m)*1e6
+print rearm_rise_mv rearm_us
 let pkdet_delay_us = (ta_trip - ta_max)*1e6
 let pkdet_current_na = ivdda_track*1e9
 let pkdet_lock_current_na = ivdda_lock*1e9

@@ -52,7 +52,7 @@ module seq (
     output logic       ref2,
     output logic       clr,
     output logic       dcdc_en,
-    output logic       keep       // PKDET: turns the tracker's arming step over at transfers
+    output logic       keep       // PKDET: the tracker's arming step turned over at transfers
 );
 
   import seq_states::*;
@@ -65,7 +65,7 @@ module seq (
   (* fsm_encoding = "none" *) state_t state;
   logic [5:0] tmr;
   logic [2:0] count;
-  logic       pol, run_en, xfer_seen, arm, hit, armed, disarm;
+  logic       pol, run_en, xfer_seen, arm, hit, armed;
   logic       rst_m, rst_s, peak_m, peak_s, xfer_m, xfer_s, hit_m, hit_s, pn_s;
 
   wire zc          = pol ? zcp : zcn;
@@ -73,18 +73,19 @@ module seq (
   wire a_on        = (state == ENERGIZE) || (state == FLIP);
   wire b_on        = (state == BOOST);
   wire floats      = (state == FLIP0) || (state == FLIP) || (state == SETTLE) || (state == SYNC);
-  wire armed_clear = disarm || !por_n;
+  wire armed_clear = trk || !por_n;
   wire hit_clear   = state[3] || !por_n;
 
   // ---------------------------------------------------------------------------
   // Clock-free flops
   // ---------------------------------------------------------------------------
 
-  // PEAK falls once V_H has risen by the arming margin after the first
-  // release of a half period; only a PEAK seen after that counts, so a V_H that
-  // only falls never flips and never wakes the clock. A transfer arms it too
-  // (its lock pulls PEAK low): only V_H rising past V_m starts one. The arming
-  // then holds over the transfers, whose climbs can be under the margin.
+  // PEAK rises at every release of the lock and falls once the tracker has
+  // taken up V_H; only a PEAK after that fall counts. After the first release
+  // of a half period the tracker's step holds PEAK high until V_H has risen by
+  // the arming margin, so a V_H that only falls never flips and never wakes the
+  // clock. After a transfer's lock (KEEP high) the step is turned over and PEAK
+  // falls as soon as the tracker settles, however little V_H climbs.
   always_ff @(negedge peak or posedge armed_clear) begin
     if (armed_clear) armed <= 1'b0;
     else             armed <= 1'b1;
@@ -139,7 +140,6 @@ module seq (
       xfer_seen <= 1'b0;
       arm       <= 1'b0;
       pol       <= 1'b1;
-      disarm    <= 1'b1;
     end else begin
       if (state == IDLE) tmr <= 6'd0;
       else               tmr <= tmr + 6'd1;
@@ -152,7 +152,6 @@ module seq (
           xfer_seen <= 1'b0;
           arm       <= 1'b0;
           pol       <= 1'b1;
-          disarm    <= 1'b1;
           if (rst_s && tmr == RESET_CLOCKS) begin
             state <= BLANK;
             tmr   <= 6'd0;
@@ -164,8 +163,7 @@ module seq (
             state <= RESET;
             tmr   <= 6'd0;
           end else if (tmr == BLANK_CLOCKS) begin
-            state  <= IDLE;
-            disarm <= 1'b0;
+            state <= IDLE;
           end
         end
 
@@ -173,7 +171,6 @@ module seq (
           if (!rst_s) begin
             state <= RESET;
           end else if (peak_s) begin
-            disarm <= 1'b1;
             if (run_en && !xfer_seen) state <= RESET;
             else                       state <= FLIP0;
           end else if (xfer_s && dcdc_en) begin

@@ -22,10 +22,13 @@ module seq_cases;
   always @(posedge clk) clk_edges++;
 
   // PKDET: held low while locked, high after the release until armed; with
-  // KEEP high (after a transfer) the tracker takes no arming step and PEAK
-  // stays low while V_H climbs
+  // KEEP high (after a transfer) the tracker's step is turned over and PEAK
+  // falls 2 us after the release, as soon as the tracker has settled
   always @(posedge trk) peak = 0;
-  always @(negedge trk) if (!keep) #50 peak = 1;
+  always @(negedge trk) begin
+    #50 peak = 1;
+    if (keep) #2000 peak = 0;
+  end
   task automatic arm();   peak = 0; endtask
   task automatic crest(); peak = 1; endtask
 
@@ -107,13 +110,12 @@ module seq_cases;
     force dut.hit_s = 1;     #1 release dut.hit_s;
     force dut.state = seq_states::state_t'(code);  #1 release dut.state;
     force dut.hit = !code[3] && code != 4'b0100 && code != 4'b0101;  #1 release dut.hit;
-    force dut.disarm = 0;    #1 release dut.disarm;
     force dut.armed = (code == 4'b1100);                            #1 release dut.armed;
     #100 por_n = 0; #1;
     check({"power_up_from_", name},
           !a && !bp && !bn && !zenp && !zenn && sp && sn && clr && trk && !syn && !ch1 && !ch2 && ref2 && !dcdc_en
           && dut.state == 4'b1111 && dut.tmr == 0 && dut.count == 0 && dut.pol && !dut.run_en && !dut.xfer_seen
-          && !dut.arm && !dut.hit && !dut.armed && dut.disarm && !dut.rst_s && !dut.peak_s && !dut.hit_s && clk_edges == edges,
+          && !dut.arm && !dut.hit && !dut.armed && !dut.rst_s && !dut.peak_s && !dut.hit_s && clk_edges == edges,
           $sformatf({"a=%b bp=%b bn=%b zenp=%b zenn=%b sp=%b sn=%b clr=%b trk=%b syn=%b ch=%b%b ref2=%b en=%b ",
                      "state=%b tmr=%0d count=%0d pol=%b hit=%b armed=%b clock edges %0d"},
                     a, bp, bn, zenp, zenn, sp, sn, clr, trk, syn, ch1, ch2, ref2, dcdc_en, dut.state, dut.tmr, dut.count,
@@ -208,21 +210,22 @@ module seq_cases;
     flip_at_peak();
     check("flip_after_transfer", !clr && (sp != sn), $sformatf("sp=%b sn=%b clr=%b", sp, sn, clr));
 
-    // EW 0: the arming of the half period's first release holds over
-    // transfers whose climb is under the margin, and the crest flips once
+    // EW 0: after each transfer PEAK arms again as soon as the tracker has
+    // settled, however little V_H climbs, and the crest flips once
     ew = 0; f0 = flip_count;
     #20000 arm(); #20000 half = 1;
     repeat (3) begin #20000 transfer(1000, t1); end
-    check("keep_holds_over_transfers", keep && !peak, $sformatf("keep=%b peak=%b", keep, peak));
+    check("keep_high_over_transfers", keep && !peak, $sformatf("keep=%b peak=%b", keep, peak));
     #20000 crest();
     wait (syn); wait (!trk); #100;
     check("ew0_transfers_keep_arming", flip_count == f0 + 1 && !keep, $sformatf("flips=%0d keep=%b", flip_count - f0, keep));
 
-    // the last transfer just before the crest: PEAK right after its lock flips
+    // the last transfer just before the crest: PEAK falls as the tracker
+    // settles after the lock, and its next rise, 3 us after the release, flips
     f0 = flip_count;
     #20000 arm(); #20000 half = 1;
     transfer(1000, t1);
-    #100 crest();
+    #3000 crest();
     wait (syn); wait (!trk);
     check("crest_right_after_transfer_flips", flip_count == f0 + 1, $sformatf("flips=%0d", flip_count - f0));
     ew = 3;
