@@ -3,6 +3,8 @@ maxsel bench: droop of V_DDA on each driver edge, and V_DDA margin over transduc
 *   an energize (A 1 us), a BP transfer (1.04 us), then SP opens and a 7 us flip runs, then
 *   SN closes. Droop of an edge = the lower of V_DDA 5 ns before and 300 ns after the edge,
 *   minus the lowest V_DDA within 300 ns after it. vdda_droop_v is the largest.
+*   vdda_margin_stage_v = min from A's first closing (1 us) on of V_DDA - max(PT_P, PT_N, VS)
+*   (vdda1, pp1, pn1, vs1).
 * Part 2 (margin): a second maxsel with decap and a 50 nA load on V_DDA, HOLD low; PT_P
 *   rises 0 -> 2.9 V and falls, then PT_N does the same, at 58 mV/us (100x the transducer's
 *   fastest slope at V_OC 0.7 V), crossing VS = {vs} both ways. Each PT node carries C_P
@@ -75,7 +77,7 @@ RLD3B vdda3b 0 50meg
 * no .ic here: the operating point starts part 3 consistent (forced starts stalled ngspice)
 .control
 set num_threads=1
-save vdda1 vdda2 pp2r pn2r vs2 vh2 vs3a vs3b vdda3a vdda3b pp3ar pn3br i(VM3A) i(VS3A)
+save vdda1 pp1 pn1 vs1 vdda2 pp2r pn2r vs2 vh2 vs3a vs3b vdda3a vdda3b pp3ar pn3br i(VM3A) i(VS3A)
 tran 2n 212u 0 5n
 let edges = vector(7)
 let edges[0] = 1.0u
@@ -102,6 +104,10 @@ while k < 7
   end
   let k = k + 1
 end
+let mp1 = 0.5 * (v(pp1) + v(pn1) + abs(v(pp1) - v(pn1)))
+let mx1 = 0.5 * (mp1 + v(vs1) + abs(mp1 - v(vs1)))
+let mg1 = v(vdda1) - mx1
+meas tran vdda_margin_stage_v min mg1 from=1u to=212u
 let mpt = 0.5 * (v(pp2r) + v(pn2r) + abs(v(pp2r) - v(pn2r)))
 let mx = 0.5 * (mpt + v(vs2) + abs(mpt - v(vs2)))
 let mg = v(vdda2) - mx
@@ -118,6 +124,6 @@ end
 let ia = i(VM3A) - i(VS3A) - v(vdda3a) / 50meg
 meas tran cur_a avg ia from=20u to=60u
 let maxsel_current_na = 1e9 * cur_a
-print vdda_droop_v vdda_margin_v vdda_margin_slow_v maxsel_current_na
+print vdda_droop_v vdda_margin_stage_v vdda_margin_v vdda_margin_slow_v maxsel_current_na
 .endc
 .end
