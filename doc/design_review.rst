@@ -195,12 +195,13 @@ not run yet the row says so, and the row stands in signoff/pending.
      - every transfer's lock disarmed PKDET and lifted the tracker again: at EW 0 V_H never
        rose by the margin between transfers and the half period ended with no flip
      - breaks the circuit at EW 0 and at some operating points
-     - rtl/seq.sv: ``armed`` cleared only on the way to a flip and in reset (flop ``disarm``);
-       output KEEP from the first transfer to SYNC; pkdet: KICK = ACT xor KEEP, so the
-       tracker's step turns over at a transfer's release and PEAK rises at the peak
+     - rtl/seq.sv: output KEEP from the first transfer to SYNC; pkdet: KICK = ACT xor KEEP,
+       so the tracker's step turns over at a transfer's release and PEAK falls (arms) as soon
+       as the tracker has settled, with no climb of V_H needed (doc/notes/sense-pkdet-once.md)
      - tb/seq_cases.sv: three transfers at EW 0 then one flip at the crest, a crest just after a
-       transfer; bench ``pkdet`` copy B (trip after a transfer's lock, own row pkdet_trip);
-       the whole circuit at EW 0 is not run yet (signoff/pending)
+       transfer; bench ``pkdet`` copy B: own row pkdet_rearm (V_H's rise until PEAK arms after a
+       transfer, at most 8 mV) and the trip after it (pkdet_trip); the whole circuit at EW 0
+       is not run yet (signoff/pending)
    * - DR-25
      - at V_S 1.5 V and V_OC 0.4 V the flip switches' gates see ~0.75 V of drive at the
        flip's mid-swing: the flip does not invert
@@ -227,8 +228,12 @@ not run yet the row says so, and the row stands in signoff/pending.
      - after an energize that left V_H under V_S the selector still held V_H's side, so V_DDA
        sat below V_S when HOLD let go
      - breaks the row vdda_margin at every corner
-     - see bench ``maxsel`` and doc/notes (the selector's fix)
-     - ``system`` own row vdda_margin at five corners; bench ``maxsel`` in ``signoff run``
+     - not fixed: a first attempt (V_DDA held on V_S until the comparator has seen V_H above
+       V_S again) brought V_DDA back to V_S in ~0.1 us instead of ~1.3 us, but the drivers'
+       gate charge still drooped the decap by ~0.4 V at A's opening
+       (doc/notes/pwr-maxsel-vh-seen.md)
+     - ``system`` own row vdda_margin at five corners; bench ``maxsel`` own rows
+       vdda_margin_stage and vdda_droop in ``signoff run``; open in signoff/pending
    * - DR-29
      - the benches covering DR-2, DR-3, DR-4 and DR-10 were not run by ``signoff run``
      - coverage not shown in CI
