@@ -5,8 +5,8 @@
 The five corners pair slow MOS with the low supply and the passives' worst case, fast MOS with
 the high supply and the passives' best case, and hold V_S at 2.5 V. The crossings below are the
 cases of the specified ranges (VDD 1.08 to 1.32 V, -20 to 70 C, V_S 1.5 to 3.0 V) that those
-pairings leave out. The resistors, MIM capacitors and HBTs take one section together, and the
-diodes follow the MOS.
+pairings leave out. The resistors, MIM capacitors and HBTs take the same corner, and the diodes
+follow the MOS.
 
 | crossing | MOS | res, cap, hbt | VDD (V) | temperature (C) | V_S (V) |
 |---|---|---|---|---|---|
@@ -25,8 +25,8 @@ column tt is the unchanged deck on the same commit.
 Only the benches pkdet, ls, pwrstage and maxsel read vs, so only they were run at X4 and X5.
 The others set their high-voltage nodes in the deck (tg's V_DDA at 2.7 V, the tracker's at
 3.4 V, powerup's V_S at 3.0 V), and X4 or X5 would repeat their tt run. Bench htgen was run
-once at each crossing with the nominal models (seed 1, no mismatch draw), so its figure is the
-nominal duty cycle and not the row's 30-sample spread.
+at X1 to X3 over the row's 30 mismatch samples (seeds 1 to 30, the decks of
+`signoff sim ... htgen --corner tt` with the corner changed) and once with the nominal models.
 
 ## 2. Results
 
@@ -35,9 +35,14 @@ several. A figure in bold misses its row's limit.
 
 Half-time generator (bench htgen):
 
-| row | figure | limit | tt | X1 | X2 | X3 |
+| run | figure | limit | tt | X1 | X2 | X3 |
 |---|---|---|---|---|---|---|
-| duty_cycle_mismatch | duty_pct | 44 to 56 % | 49.25 | 47.19 | 49.34 | 49.22 |
+| nominal models | duty_pct | 44 to 56 % | 49.25 | 47.19 | 49.34 | 49.22 |
+| 30 mismatch samples, least | duty_pct | 44 to 56 % | 47.89 | **45.43, sample 15 stopped** | 48.13 | 48.05 |
+| 30 mismatch samples, greatest | duty_pct | 44 to 56 % | 50.78 | 49.73 | 50.84 | 50.66 |
+
+At X1, sample 15 stopped with 'timestep too small' on node vdd at 38.16 ms, so the row
+duty_cycle_mismatch fails there although the other 29 samples stay inside its limits.
 
 Voltage tracker (bench tracker):
 
@@ -150,6 +155,10 @@ looked into.
 
 Each miss below stands in signoff/pending as a row of its own.
 
+- X1, bench htgen: sample 15 stopped on node vdd, as some mismatch samples at tt did before
+  the comparator's first inverter was made a plain inverter (a fast logic edge stalled
+  Newton). The edge at 38.16 ms was not looked into at this crossing.
+
 - X4, bench ls: V_DDA followed V_S and was 1.44 to 1.51 V at the switch edges (2.38 to
   2.50 V at tt). The level shifters and drivers run from V_DDA, so every edge after A's input
   came 4 to 10 ns later than at tt and each gap stretched past its limit.
@@ -174,5 +183,5 @@ Each miss below stands in signoff/pending as a row of its own.
 ## 4. Not run
 
 The whole circuit at V_S 1.5 V with V_OC 0.4 V and at V_S 3.0 V with V_OC 0.7 V was not run.
-Bench htgen was not run over its mismatch samples at the crossings, and the benches that fix
-their own supplies have no V_S crossing, as section 1 gives.
+Bench htgen's mismatch samples were not run at X4 and X5, nor were the other benches that fix
+their own supplies, as section 1 gives.
