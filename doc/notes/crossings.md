@@ -158,7 +158,6 @@ Each miss below stands in signoff/pending as a row of its own.
 - X1, bench htgen: sample 15 stopped on node vdd, as some mismatch samples at tt did before
   the comparator's first inverter was made a plain inverter (a fast logic edge stalled
   Newton). The edge at 38.16 ms was not looked into at this crossing.
-
 - X4, bench ls: V_DDA followed V_S and was 1.44 to 1.51 V at the switch edges (2.38 to
   2.50 V at tt). The level shifters and drivers run from V_DDA, so every edge after A's input
   came 4 to 10 ns later than at tt and each gap stretched past its limit.
@@ -183,5 +182,5 @@ Each miss below stands in signoff/pending as a row of its own.
 ## 4. Not run
 
 The whole circuit at V_S 1.5 V with V_OC 0.4 V and at V_S 3.0 V with V_OC 0.7 V was not run.
-Bench htgen's mismatch samples were not run at X4 and X5, nor were the other benches that fix
-their own supplies, as section 1 gives.
+The benches that do not read vs, htgen among them, were not run at X4 and X5, as section 1
+gives.
