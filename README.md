@@ -51,7 +51,8 @@ and `signoff run` ends SIGNOFF OPEN.
 | output switch | cells/psw.sch | sg13_hv PMOS, well at max(LX, VS) |
 | flip / energize switch | cells/tg.sch | sg13_hv TG with 5 ohm rppd |
 | level shifter | cells/lshift.sch | VDD to V_DDA, held in the reset state while VDD is not good |
-| VDD-good detector | cells/vddok.sch | V_DDA domain, OK above ~0.63 V of VDD (0.47 to 0.80 V over corners) |
+| VDD-good detector | cells/vddok.sch | V_DDA domain, OK above ~0.63 V of VDD at rest (0.47 to 0.80 V over corners) |
+| power-on reset | cells/por_shift.sch | VDD-good shifted down to VDD: POR_N resets every flop of the sequencer |
 | drivers with interlocks | cells/drv_a.sch, cells/drv_n.sch, cells/drv_p.sch, cells/drv_s.sch | A; LX ground switch and park; output PMOS; PT ground switch |
 | selectors | cells/maxsel.sch, cells/decap.sch | V_H and V_DDA, decap |
 | power stage | spice/pwrstage.spice | composition |
@@ -117,7 +118,7 @@ signoff/pending). Rows of the specification that have no figure yet are in signo
 
 ## Commands
 
-    make system     # the main job: the whole-circuit bench at tt, printing its figures
+    make system     # the main job: the whole-circuit bench at tt, printing its CPU each minute, then its figures
     make check      # the tests: pytest, then signoff run on each configuration in signoff/
 
 `make` alone netlists the leaf cells (xschem) and builds the sequencer's netlists (Yosys, then
