@@ -11,10 +11,11 @@ powerup bench: VDD rises from 0 with V_S at 3.0 V and every level shifter's latc
 * initial condition can keep a latch in its wrong state until VDD moves. Bench current pulses
 * into both latch nodes (2 mA in, 0.1 mA out, 20 ns with 2 ns edges) set each one in the state
 * that would do harm if it reached the switches (A, BP and BN closed, SP and SN open) and
-* release it as VDD starts to rise. Each pulse drives its node a diode past its rail (X to
-* ~V_DDA + 0.9 V, XB to ~-0.9 V), and that excess reaches V_S before the measurement window
-* opens. VDD-good's force NMOS then restores every latch within a few ns. The VDD-good detector must hold A and both output PMOS open
-* and SP, SN and the park closed until VDD is up, and POR_N low until then. POR_N's load is the
+* release it as VDD starts to rise. Each pulse drives its node about a diode past its rail
+* (the node pulled up above V_DDA, the other below ground), and the excess returns to V_S
+* before the measurement window opens. VDD-good's force NMOS then restores every latch within
+* about 10 ns. The VDD-good detector must hold A and both output PMOS open and SP, SN and the
+* park closed until VDD is up, and POR_N low until then. POR_N's load is the
 * sequencer's input buffer and wire as 25 fF: a kit buffer there, its output unloaded, threw the
 * operating point onto ngspice's transient fallback at ff_hot (OK started high).
 * Figures: ics_max_ma      largest current from the storage node into the stage's VS pin (VAM),
