@@ -64,7 +64,7 @@ build/bench/stage_marks.inc: tools/edge_marks.py
 # time-step marks after the logic edges of bench maxsel's part 1 (tools/edge_marks.py)
 build/bench/maxsel_marks.inc: tools/edge_marks.py
 	mkdir -p build/bench
-	python3 tools/edge_marks.py vmk mk 0.25 80 1.0 2.0 3.04 3.2 3.3 10.3 10.4 > $@
+	python3 tools/edge_marks.py vmk mk 0.25 80 20.0 21.0 22.04 22.2 22.3 29.3 29.4 > $@
 
 # the whole-circuit run's step guard around slow comparators' decisions, from 40 us on, after
 # the power-up's own marks (tools/step_guard.py)

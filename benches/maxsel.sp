@@ -1,9 +1,9 @@
 maxsel bench: droop of V_DDA on each driver edge, and V_DDA margin over transducer ramps
 * Part 1 (droop): the whole stage (five drivers with their real switches, maxsel, decap) runs
-*   an energize (A 1 us), a BP transfer (1.04 us), then SP opens and a 7 us flip runs, then
-*   SN closes. Droop of an edge = the lower of V_DDA 5 ns before and 300 ns after the edge,
-*   minus the lowest V_DDA within 300 ns after it. vdda_droop_v is the largest.
-*   vdda_margin_stage_v = min from A's first closing (1 us) on of V_DDA - max(PT_P, PT_N, VS)
+*   an energize (A 1 us, from 20 us), a BP transfer (1.04 us), then SP opens and a 7 us flip
+*   runs, then SN closes. Droop of an edge = the lower of V_DDA 5 ns before and 300 ns after
+*   the edge, minus the lowest V_DDA within 300 ns after it. vdda_droop_v is the largest.
+*   vdda_margin_stage_v = min from A's first closing (20 us) on of V_DDA - max(PT_P, PT_N, VS)
 *   (vdda1, pp1, pn1, vs1).
 * Part 2 (margin): a second maxsel with decap and a 50 nA load on V_DDA, HOLD low; PT_P
 *   rises 0 -> 2.9 V and falls, then PT_N does the same, at 58 mV/us (100x the transducer's
@@ -17,29 +17,42 @@ maxsel bench: droop of V_DDA on each driver edge, and V_DDA margin over transduc
 *   V_DDA - max(PT_P, PT_N, VS) from 20 us on.
 *   maxsel_current_na: what maxsel (a) draws from PT and VS, less the load, averaged over
 *   20-60 us, with VS chosen and V_DDA still (side B asserted until V_H comes within 15 mV).
+* The run starts from rest (uic) with every node at 0, never from an operating point: with the
+* power-on reset latch in the stage the operating point failed at tt (at PT_P), it failed at
+* ff_cold before, and at ss_cold ngspice's transient fallback left part 1 near 0 V.
 .include ../spice/pwrstage.spice
 * time-step marks, 0.25 ns apart for 20 ns from each logic edge of part 1 (a source on a node of
 * its own): without them ngspice stopped at A's first edge (doc/notes/pwr-driver-convergence.md)
 .include ../build/bench/maxsel_marks.inc
-VDDS vdds 0 {vdd}
 * ---------- part 1
+* C_S charged to {vs} by a bench current pulse (10 uF x {vs} in 5 us), then VDD rises in 50 ns
+* at 6 us; VDD-good holds SN closed for up to 1.2 us, so C_P takes its 62.1 nC (2.7 V) from
+* 7.25 to 8.0 us, with PT_N held by SP, 12 us ahead of A's first edge
+* (doc/notes/pwr-maxsel-bench-start.md)
+VDDS vdds 0 PWL(0 0 6u 0 6.05u {vdd})
 CP1 pp1 pn1 23n
+IPT1 pn1 pp1 PWL(0 0 7.25u 0 7.3u 88.71m 7.95u 88.71m 8.0u 0)
+* the transducer's terminals to ground: pad, package and board (5 pF, 100 Mohm)
+CPP1 pp1 0 5p
+CPN1 pn1 0 5p
+RPP1 pp1 0 100meg
+RPN1 pn1 0 100meg
 L1 lp1 li1 220u
 RL1 li1 ln1 4.9 tc1=0.0039
 CS1 vs1 cs1e 10u
 RCS1 cs1e 0 20m
+ICS1 0 vs1 PWL(0 0 0.1u {2*vs} 5u {2*vs} 5.1u 0)
 IB1 ib1 0 10n
-VSP1 sp1i 0 PWL(0 {vdd} 3.2u {vdd} 3.205u 0)
-VSN1 sn1i 0 PWL(0 0 10.4u 0 10.405u {vdd})
-VA1 a1i 0 PWL(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 3.3u 0 3.305u {vdd} 10.3u {vdd} 10.305u 0)
-VB1 b1i 0 PWL(0 0 2u 0 2.005u {vdd} 3.04u {vdd} 3.045u 0)
+VSP1 sp1i 0 PWL(0 {vdd} 22.2u {vdd} 22.205u 0)
+VSN1 sn1i 0 PWL(0 0 29.4u 0 29.405u {vdd})
+VA1 a1i 0 PWL(0 0 20u 0 20.005u {vdd} 21u {vdd} 21.005u 0 22.3u 0 22.305u {vdd} 29.3u {vdd} 29.305u 0)
+VB1 b1i 0 PWL(0 0 21u 0 21.005u {vdd} 22.04u {vdd} 22.045u 0)
 XBS1 sp1 sp1i vdds 0 sg13g2_buf_2
 XBN1 sn1 sn1i vdds 0 sg13g2_buf_2
 XBA1 a1 a1i vdds 0 sg13g2_buf_2
 XBB1 bp1 b1i vdds 0 sg13g2_buf_2
 XS1 pp1 pn1 lp1 ln1 vs1 vh1 vdda1 vdds 0 sp1 sn1 a1 bp1 0 ib1 por1 pwrstage
 CPOR1 por1 0 25f
-.ic v(pp1)=2.7 v(pn1)=0 v(lp1)=0 v(ln1)=0 v(vs1)={vs} v(vdda1)=2.7 v(vh1)=2.7
 * ---------- part 2
 VPP pp2 0 PWL(0 0 12u 0 62u 2.9 112u 0 200u 0)
 VPN pn2 0 PWL(0 0 112u 0 162u 2.9 212u 0)
@@ -49,44 +62,47 @@ RPN pn2 pn2r 100
 * SP or SN); without it a 1 ns, 30 mV dip from the selector's switching edge showed in V_H
 CP2A pp2r 0 23n
 CP2B pn2r 0 23n
-VVS2 vs2 0 {vs}
+* VS rises in 1 us and V_DDA follows it through the selector before the ramps start
+VVS2 vs2 0 PWL(0 0 1u {vs})
 IB2 ib2 0 10n
 XM2 pp2r pn2r vs2 0 vh2 vdda2 0 ib2 maxsel
 XDC2 vdda2 0 decap
 RLD2 vdda2 0 50meg
-.ic v(vdda2)={vs} v(pp2r)=0 v(pn2r)=0
 * ---------- part 3
-VP3A pp3a 0 SIN(0 2.7 130 0 0 65.14)
+* VS rises in 1 us; each PT node follows its sine from 3 us on, through a series source that
+* cancels the sine's value at t = 0 (2.4498 V, 2.5600 V) until 2 us and ramps to 0 by 3 us
+VP3A pp3x 0 SIN(0 2.7 130 0 0 65.14)
+VO3A pp3a pp3x PWL(0 -2.4498 2u -2.4498 3u 0)
 RP3A pp3a pp3ar 100
 CP3A pp3ar 0 23n
-VS3A vs3a 0 {vs}
+VS3A vs3a 0 PWL(0 0 1u {vs})
 IB3A ib3a 0 10n
 VM3A pp3ar pp3am 0
 XM3A pp3am 0 vs3a 0 vh3a vdda3a 0 ib3a maxsel
 XDC3A vdda3a 0 decap
 RLD3A vdda3a 0 50meg
-VP3B pn3b 0 SIN(0 2.7 130 0 0 108.53)
+VP3B pn3x 0 SIN(0 2.7 130 0 0 108.53)
+VO3B pn3b pn3x PWL(0 -2.5600 2u -2.5600 3u 0)
 RP3B pn3b pn3br 100
 CP3B pn3br 0 23n
-VS3B vs3b 0 {vs}
+VS3B vs3b 0 PWL(0 0 1u {vs})
 IB3B ib3b 0 10n
 VM3B pn3br pn3bm 0
 XM3B 0 pn3bm vs3b 0 vh3b vdda3b 0 ib3b maxsel
 XDC3B vdda3b 0 decap
 RLD3B vdda3b 0 50meg
-* no .ic here: the operating point starts part 3 consistent (forced starts stalled ngspice)
 .control
 set num_threads=1
 save vdda1 pp1 pn1 vs1 vdda2 pp2r pn2r vs2 vh2 vs3a vs3b vdda3a vdda3b pp3ar pn3br i(VM3A) i(VS3A)
-tran 2n 212u 0 5n
+tran 2n 212u 0 5n uic
 let edges = vector(7)
-let edges[0] = 1.0u
-let edges[1] = 2.0u
-let edges[2] = 3.04u
-let edges[3] = 3.2u
-let edges[4] = 3.3u
-let edges[5] = 10.3u
-let edges[6] = 10.4u
+let edges[0] = 20.0u
+let edges[1] = 21.0u
+let edges[2] = 22.04u
+let edges[3] = 22.2u
+let edges[4] = 22.3u
+let edges[5] = 29.3u
+let edges[6] = 29.4u
 let vdda_droop_v = 0
 let k = 0
 while k < 7
@@ -107,7 +123,7 @@ end
 let mp1 = 0.5 * (v(pp1) + v(pn1) + abs(v(pp1) - v(pn1)))
 let mx1 = 0.5 * (mp1 + v(vs1) + abs(mp1 - v(vs1)))
 let mg1 = v(vdda1) - mx1
-meas tran vdda_margin_stage_v min mg1 from=1u to=212u
+meas tran vdda_margin_stage_v min mg1 from=20u to=212u
 let mpt = 0.5 * (v(pp2r) + v(pn2r) + abs(v(pp2r) - v(pn2r)))
 let mx = 0.5 * (mpt + v(vs2) + abs(mpt - v(vs2)))
 let mg = v(vdda2) - mx
