@@ -67,3 +67,16 @@ nodes met a new stop in the level shifters during power-up at ff_cold). The corn
 stand in signoff/pending with the stop and the best figures.
 
 Every run in this note is of the schematic (no block is drawn yet).
+
+## Later runs (this design's sequencer and PKDET changes)
+
+Each stop below was streamed to a raw file from shortly before it (`.tran` as a dot card with a
+start time, every node kept) and read at its last accepted points. All runs are of the
+schematic, outside CI, one thread each, six to nine runs side by side.
+
+| tree | stop | what moved |
+|---|---|---|
+| commit 44a6c9c's table with the polarity comparator's MLK and B armed from its first clock | none at ss_hot (1,242 s of CPU) and ff_hot (1,572 s): both ran six cycles | |
+| the same with PKDET's arming held over transfers (first version of the DR-24 fix) | ff_cold 9.803 ms | after the first energize V_H fell 0.26 V under V_S and the selector turned over to V_S (its reset inverter falling from 2.65 to 0.89 V over 1.4 us, steps of 5 to 48 ns) while PKDET's ZD fell; the circuit itself flipped after its first transfer in that version (sense-pkdet-once.md) |
+| PKDET's step turned over at transfers, arming after every lock (commit 4accfbb) | ff_cold 1.707 ms | PKDET's arming after the release: ZD swinging up at ~80 mV/us under 1 us steps carried the comparator's first stage from 0.09 to 0.50 V and its second from 2.5 to 1.1 V in one step; the guard now watches ZD (0.2 to 0.9 of V_S) |
+| with ZD watched (commit 1ea92e0) | stretch point 13.634 ms | 2 us after a B phase the steps had grown to 0.8 us while VMTH's and PKDET's trackers settled after the energize (VMTH's ZD falling 57 mV a step); the guard now holds the step to 100 ns while TRK is high |
