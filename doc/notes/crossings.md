@@ -181,6 +181,21 @@ Each miss below stands in signoff/pending as a row of its own.
 
 ## 4. Not run
 
-The whole circuit at V_S 1.5 V with V_OC 0.4 V and at V_S 3.0 V with V_OC 0.7 V was not run.
-The benches that do not read vs, htgen among them, were not run at X4 and X5, as section 1
+The whole circuit at the ends of V_S ran later (section 5). The benches that do not read vs, htgen among them, were not run at X4 and X5, as section 1
 gives.
+
+## 5. Whole circuit at the ends of V_S
+
+Bench system's deck with tt's models, run outside CI (schematic, commit 4accfbb, one thread each,
+nine runs side by side), measured by himmel_flip/measure.py with the sequencer's energy of bench
+seq_energy at tt (924 fJ a clock edge, 31 nA):
+
+| case | net power | flip efficiency | transfer efficiency | duty | flips a half period | V_DDA margin | peak V_PT | CPU |
+|---|---|---|---|---|---|---|---|---|
+| V_S 3.0 V, V_OC 0.7 V | 9.21 uW | 0.751 | 87.5 % | 48.94 % | 1 in each of 12 | -0.150 V | 2.64 V | 2,041 s |
+| V_S 1.5 V, V_OC 0.4 V | 0.88 uW | 0.516 | 71.2 to 71.8 % | 48.95 to 49.11 % | 1 in each of 12 | -0.043 V | 1.22 V | 2,598 s |
+
+At V_S 3.0 V every row that the circuit's own figures judge is met except the V_DDA margin. At
+V_S 1.5 V and V_OC 0.4 V the flip switches' gates get about 0.75 V of drive at the flip's
+mid-swing, so the flip inverts only half of V_PT (the open item flip_drive_low_vs); net power is
+positive but small.
