@@ -30,9 +30,10 @@ pkdet bench: trip, arming margin and false arming of the peak detector
 .param f0=130 w0={2*3.14159265*f0} va=0.7 vc=2.7 cp=23n ipk={cp*w0*va}
 
 VDD0 vdd0 0 {vdd}
-* KEEP as the sequencer drives it: low for A, C, D, E; for B high from its transfer's lock on
-VKL keepl0 0 0
-XKL keepl keepl0 vdd 0 sg13g2_buf_1
+* KEEP as the sequencer drives it: held low for A, C, D, E (a kit buffer with its input grounded
+* there stopped ngspice at ff_cold, 0.66 ms, inside the buffer); for B high from its transfer's
+* lock on, through a kit buffer
+VKL keepl 0 0
 VKB keepb0 0 PWL(0 0 0.1995m 0 0.19951m {vdd})
 XKB keepb keepb0 vdd 0 sg13g2_buf_1
 RVDD vdd0 vdd 1

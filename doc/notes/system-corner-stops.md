@@ -80,3 +80,4 @@ schematic, outside CI, one thread each, six to nine runs side by side.
 | the same with PKDET's arming held over transfers (first version of the DR-24 fix) | ff_cold 9.803 ms | after the first energize V_H fell 0.26 V under V_S and the selector turned over to V_S (its reset inverter falling from 2.65 to 0.89 V over 1.4 us, steps of 5 to 48 ns) while PKDET's ZD fell; the circuit itself flipped after its first transfer in that version (sense-pkdet-once.md) |
 | PKDET's step turned over at transfers, arming after every lock (commit 4accfbb) | ff_cold 1.707 ms | PKDET's arming after the release: ZD swinging up at ~80 mV/us under 1 us steps carried the comparator's first stage from 0.09 to 0.50 V and its second from 2.5 to 1.1 V in one step; the guard now watches ZD (0.2 to 0.9 of V_S) |
 | with ZD watched (commit 1ea92e0) | stretch point 13.634 ms | 2 us after a B phase the steps had grown to 0.8 us while VMTH's and PKDET's trackers settled after the energize (VMTH's ZD falling 57 mV a step); the guard now holds the step to 100 ns while TRK is high |
+| with the step held to 100 ns while TRK is high (commit 7d0ea68) | ff_cold 10.303 ms | the selector turning over to V_S after the second energize of half period 3 left V_H at 2.405 V, under V_S (2.501 V): its reset inverter RN falling ~0.3 V a step and G1 rising, at steps of 7 to 40 ns; the same event as the 9.803 ms stop above. The steps were short, so the guard cannot help there: the selector's turnover after an energize (design review DR-28) is where the fix belongs |
