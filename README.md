@@ -11,21 +11,21 @@ period after each flip, so that the transducer voltage is held at its optimum (r
 Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE Transactions
 on Power Electronics 41(4), 2025, sections II to V).
 
-**Status: every block on transistors; the whole circuit runs from power-up through six cycles
-at tt, ss_cold and ff_cold and at the stretch point, and stops before the end at ss_hot and
-ff_hot.** The sequencer runs in the whole-circuit bench as XSPICE gates of its synthesised
-netlist behind the kit's port cells on transistors, the LX nodes are parked between switch
-phases, and a VDD-good detector holds the drivers safe while VDD rises. The V_DDA selector
-turns over slowly by design, and the bench holds the time step to 100 ns while a slow
-comparator decides (tools/step_guard.py, windows that follow each corner's supplies). The
-circuit powers up, flips once in every half period, and from half period 3 on makes three
-transfers a half period with DCDC_EN high from a quarter period after each flip; at tt it
-delivers 8.73 uW net into C_S (control power, the sequencer's share included, 0.32 uW). At
-ss_hot and ff_hot ngspice stops with 'timestep too small' at a comparator's decision, a
-different one with each change tried (doc/notes/system-corner-stops.md), and a whole run
-takes 28 to 37 minutes of CPU a corner in CI against the architecture's goal of 20
-(doc/notes/system-cpu.md). Every row not met stands in signoff/pending with its best figure,
-and `signoff run` ends SIGNOFF OPEN.
+**Status: every block on transistors; in CI the whole circuit runs from power-up through six
+cycles at tt, ss_cold, ss_hot, ff_hot and the stretch point, and stops at ff_cold.** The
+sequencer runs in the whole-circuit bench as XSPICE gates of its synthesised netlist behind the
+kit's port cells on transistors, with a power-on reset from VDD-good; the LX nodes are parked
+between switch phases, and B ends on its zero-current detector at any time from its arming. The
+peak detector turns its arming step over at each transfer's release, so every energize width
+holds V_PT at V_m. The bench holds the time step to 100 ns while a slow comparator decides or
+the lock is on (tools/step_guard.py). The circuit powers up, flips once in every half period,
+and from half period 3 on makes three transfers a half period; at tt it delivers 8.72 uW net
+into C_S (control power, the sequencer's share included, 0.32 uW), and 2.16 uW at the stretch
+point (V_OC 0.4 V). At ff_cold ngspice stops with 'timestep too small' at 10.303 ms, where the
+V_DDA selector turns over after an energize that left V_H under V_S
+(doc/notes/system-corner-stops.md). Flip efficiency at ss_hot (0.695), the V_DDA margin and a
+whole run's CPU (about 50 minutes a corner in CI, against a goal of 20) are not met. Every row
+not met stands in signoff/pending with its best figure.
 
 ## Block diagram
 
@@ -69,15 +69,11 @@ and `signoff run` ends SIGNOFF OPEN.
 ## Results
 
 All figures are from the schematic (no block is drawn yet). Rows marked `signoff run` come from
-the whole `signoff run signoff/himmel_flip.toml`; "sim" rows from `signoff sim
-signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while designing; rows
-marked "outside CI" from the bench's own script (benches/system.py) run by hand with each
-corner's header, several runs side by side (doc/notes/system-cpu.md). The five-corner rows of
-benches ls, powerup and pwrstage were made with the
-earlier, fast-latch V_DDA selector; with the present one, tt gives park gap 0.51 ns, PMOS to
-park 2.22 ns, A to B 2.92 and 3.18 ns, 81 uA from V_S at power-up, flip 0.7345 and transfer
-90.0 % (sim), and ss_cold gives A to B 5.22 and 5.56 ns, over the 5 ns limit (sim and CI;
-signoff/pending). Rows of the specification that have no figure yet are in signoff/pending.
+the whole `signoff run signoff/himmel_flip.toml` in CI (`.ci/run` in a fresh clone); "sim" rows
+from `signoff sim signoff/himmel_flip.toml BENCH --corner CORNER` runs of the named bench while
+designing, each at the commit named in its note (doc/notes/); rows marked "outside CI" from the
+bench's own script run by hand with each corner's header. Rows of the specification that have no
+figure yet are in signoff/pending.
 
 | figure | bench, run | value | limit |
 |---|---|---|---|
@@ -86,28 +82,29 @@ signoff/pending). Rows of the specification that have no figure yet are in signo
 | PKDET trip referred to V_PT | pkdet, five corners, sim | 0.59 to 2.07 mV | <= 3 mV (own row) |
 | PKDET arming margin | pkdet, five corners, sim | 26.2 to 35.2 mV | 15 to 50 mV (own row) |
 | tracker phase margin: lock, upward tracking, VMTH | tracker, five corners, sim | 75.6 to 79.9, 87.0 to 89.1, 86.7 to 86.9 deg | >= 45 deg |
-| A open to the LX park closed (end of a flip) | ls, five corners, sim | 0.38 (ff_cold) to 0.66 ns (ss_hot) | 0.1 to 1.5 ns (own row) |
-| output PMOS open to its node's park closing | ls, five corners, sim | 1.77 to 2.74 ns | 1 to 5 ns (own row) |
-| A open to a B phase's NMOS / PMOS closing | ls, five corners, sim | 2.27 to 3.61 / 2.48 to 3.93 ns | 1 to 5 ns (own rows) |
-| sequencer edge to A's gates, slowest edge | ls, five corners, sim | 3.00 to 4.81 ns | <= 20 ns |
-| power-up, every shifter started worst: A's gate; PMOS gates less V_DDA | powerup, five corners, sim | <= 15 nV; >= -1.1 uV | <= 0.5 V; >= -0.5 V (own rows) |
-| power-up: largest current from V_S (3.0 V); VDD on its ramp when OK rises | powerup, same runs | 62 to 108 uA; 0.86 to 0.97 V | |
-| flip efficiency, power stage alone | pwrstage, tt, sim | 0.7345 | >= 0.70 |
-| transfer efficiency, power stage alone | pwrstage, tt, sim | 90.0 % | >= 85 % |
-| LX after the flip into the park | pwrstage, tt, sim | 1.7 mV | <= 0.3 V (own row, whole circuit) |
-| whole circuit, six cycles: duty; flip efficiency | system, tt / ss_cold / ff_cold, `signoff run` (CI of commit 67a590a in a fresh clone; runs of the same deck outside CI gave the same figures) | 48.94 to 48.96 / 48.87 to 48.88 / 48.97 to 49.00 %; 0.7327 to 0.7330 / 0.7224 to 0.7228 / 0.7688 to 0.7691 | 47 to 53 %; >= 0.70 |
-| whole circuit, six cycles: transfer efficiency; peak V_PT | same runs | 88.40 to 88.49 / 88.39 to 88.49 / 90.24 to 90.33 %; 2.55 / 2.52 / 2.70 V | >= 85 %; <= 3.3 V |
-| whole circuit, six cycles: net power into C_S; control power, the sequencer's share included | same runs | 8.73 / 8.51 / 9.74 uW; 0.32 / 0.24 / 0.44 uW | net >= 6 uW at tt, >= 4 uW; control <= 2.4 uW |
+| A open to the LX park closed (end of a flip) | ls, five corners, sim (start from VDD = 0) | 0.39 (ff_cold) to 0.67 ns (ss_hot) | 0.1 to 1.5 ns (own row) |
+| output PMOS open to its node's park closing | ls, same runs | 1.77 to 2.74 ns | 1 to 5 ns (own row) |
+| A open to a B phase's NMOS / PMOS closing | ls, same runs | 2.29 to 3.62 / 2.50 to 3.94 ns | 1 to 5 ns (own rows) |
+| sequencer edge to A's gates, slowest edge | ls, same runs | 2.99 to 4.86 ns | <= 20 ns |
+| power-up from every node at 0, every shifter started worst: A's gate; PMOS gates less V_DDA | powerup, five corners, sim | <= 9 nV; >= -0.9 uV | <= 0.5 V; >= -0.5 V (own rows) |
+| power-up: largest current from V_S (3.0 V); VDD when OK rises; VDD when POR_N rises | powerup, same runs | 62 to 108 uA; 0.86 to 0.97 V; 0.86 to 0.97 V | |
+| flip efficiency, power stage alone | pwrstage, five corners, sim | 0.697 (ss_hot) to 0.770 (ff_cold) | >= 0.70 (own row) |
+| transfer efficiency, power stage alone | pwrstage, same runs | 88.8 to 91.1 % | >= 85 % (own row) |
+| whole circuit, six cycles: duty; flip efficiency | system, tt / ss_cold / ss_hot / ff_hot, `signoff run` (CI of commit 26d3c29) | 48.94 to 48.97 / 48.87 to 48.88 / 48.92 to 48.94 / 49.06 to 49.08 %; 0.732 / 0.722 / 0.695 / 0.740 | 47 to 53 %; >= 0.70 |
+| whole circuit, six cycles: transfer efficiency; peak V_PT | same runs | 88.07 to 88.46 / 88.31 to 88.34 / 86.84 to 86.91 / 87.82 to 88.36 %; 2.55 / 2.52 / 2.43 / 2.56 V | >= 85 %; <= 3.3 V |
+| whole circuit, six cycles: net power into C_S; control power, the sequencer's share included | same runs | 8.72 / 8.47 / 7.43 / 7.10 uW; 0.32 / 0.24 / 0.26 / 1.94 uW | net >= 6 uW at tt, >= 4 uW; control <= 2.4 uW |
 | whole circuit, six cycles: flips in each half period; first half period with DCDC_EN | same runs | 1 in each of the twelve; 3 | 1; 3 |
-| whole circuit, six cycles: V_DDA margin; PT in reset; LX in the park | same runs | -0.469 / -0.123 / -0.436 V; 79.5 / 150 / 113 mV; 3.4 / 3.3 / 2.8 mV | >= -0.1 V; <= 0.1 V; <= 0.3 V |
-| whole circuit, six cycles: highest and lowest node | same runs | 2.59 / 2.56 / 2.70 V; -0.39 / -0.46 / -0.57 V | <= 3.6 V; >= -0.8 V |
-| whole circuit at the stretch point (ss_hot, V_OC 0.4 V): net power; flip efficiency | system, same CI run | -110 uW (each B phase ends on its time-out: design review DR-23); 0.706 to 0.714 | >= 0.001 uW (stretch) |
-| whole circuit at ss_hot and ff_hot | system, same CI run | 'timestep too small' at 45.33 ms and 21.43 ms (best figures of earlier runs in signoff/pending) | six cycles |
-| V_DDA droop, worst edge; margin, fast ramp / 130 Hz; current | maxsel, tt, sim | 0.356 V; -0.307 / -0.052 V; 31 nA | <= 0.2 V; >= -0.1 V |
-| ZCD delay; offset | zcd, tt / ss_cold, sim | 11.9 / 22.4 ns; -1.4 / -1.0 mV | <= 30 ns; <= 2 mV |
-| sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 17 of 17 pass | |
-| sequencer energy per rising clock edge; leakage | seq_energy, tt / ff_hot, sim | 899 fJ, 30.1 nA / 1149 fJ, 991 nA | leakage <= 50 nA |
-| CPU of system, six cycles | system, tt / ss_cold / ff_cold / stretch point, `signoff run` (same CI run, its six runs side by side with the other benches on eight cores) | 1,842 / 1,673 / 2,231 / 1,698 s (139,161 points at tt)  | goal <= 20 minutes |
+| whole circuit, six cycles: V_DDA margin; PT in reset; LX in the park | same runs | -0.491 / -0.123 / -0.122 / -0.497 V; 79 / 150 / 81 / 151 mV; 3.3 / 3.0 / 4.2 / 3.5 mV | >= -0.1 V; <= 0.1 V; <= 0.3 V |
+| whole circuit, six cycles: highest and lowest node | same runs | 2.59 / 2.56 / 2.56 / 2.59 V; -0.39 / -0.45 / -0.33 / -0.34 V | <= 3.6 V; >= -0.8 V |
+| whole circuit at the stretch point (ss_hot, V_OC 0.4 V): net power; flip; transfer | system, same CI run | 2.16 uW; 0.719; 81.98 to 82.10 % | >= 0.001 uW (stretch) |
+| whole circuit at ff_cold | system, same CI run | 'timestep too small' at 10.303 ms | six cycles |
+| whole circuit at V_S 3.0 V, V_OC 0.7 V / V_S 1.5 V, V_OC 0.4 V (tt): net power; flip efficiency | system's deck, outside CI (doc/notes/crossings.md) | 9.21 / 0.88 uW; 0.751 / 0.516 | |
+| V_DDA droop, worst edge; margin of the stage from the first energize | maxsel, five corners, sim (start from rest) | 0.120 to 0.125 V; -0.249 to -0.253 V | <= 0.1 V; >= -0.1 V (own rows) |
+| ZCD delay; offset | zcd, five corners, sim | -5.7 to 22.4 ns; -2.11 to -1.00 mV | -60 to 30 ns; +-1.65 mV (own rows) |
+| PKDET: V_H's rise until it arms again after a transfer | pkdet, tt / ss_hot / ff_hot, sim | 1.25 / 3.38 / 1.81 mV | <= 8 mV (own row) |
+| sequencer, directed cases (RTL) | tb/seq_cases.sv in Icarus | 36 of 36 pass | |
+| sequencer energy per rising clock edge; leakage | seq_energy in system, tt / ff_hot, same CI run | 895 fJ, 29.8 nA / 1159 fJ, 941 nA | leakage <= 50 nA |
+| CPU of system, six cycles | system, tt / ss_cold / ss_hot / ff_hot / stretch point, same CI run (six runs side by side with the other benches on eight cores) | 3,085 / 3,154 / 2,964 / 3,200 / 2,588 s | goal <= 20 minutes |
 
 ## Tools this project needs
 
