@@ -137,3 +137,17 @@ With those loads (CI run of commit 1bf5e48): tt 664 s of analysis to 9.77 ms, ss
 point (the start from rest), ss_hot ran to the bench's 20-minute budget.
 
 All figures in this note come from the runs it names, on the schematic (no block is drawn yet).
+
+## The guard over the lock and the arming (CI run of commit 26d3c29)
+
+The sequencer's B now ends on its ZCD (no B phase runs to its 4 us time-out), and the step guard
+gained two lines against stops: PKDET's ZD (0.2 to 0.9 of V_S) and TRK high (100 ns for every
+lock with its 16 us of blanking). CPU of the six cycles in that CI run, six runs side by side
+with the other benches on eight cores: 3,085 s at tt, 3,154 s at ss_cold, 2,964 s at ss_hot,
+3,200 s at ff_hot, 2,588 s at the stretch point; ff_cold stopped at 10.303 ms after 640 s. The
+CI run of commit 67a590a, without those two lines, took 1,650 to 2,230 s at its corners. Outside
+CI, with ZD watched but not the lock, nine runs side by side: 2,041 s of user time at tt with
+V_S 3.0 V and 2,598 s with V_S 1.5 V and V_OC 0.4 V. The lock's 100 ns ring is the larger part
+of the rise (it runs for ~1 ms of the 46.6 ms with ngspice restarting small after each
+breakpoint); holding it only over the first microseconds after an energize, where the stretch
+point's stop was, is the next thing to try. The 20-minute goal stays in signoff/pending.
