@@ -8,8 +8,8 @@ pkdet bench: trip, arming margin and false arming of the peak detector
 *   B  transfer before the peak: V_H peaks at 3.4 V at 0.8 ms; TRK falls at 0.1 ms, is high
 *      again from 199.5 us to 218 us while V_H drops 0.26 V in 1 us at 200 us (energize), and
 *      KEEP rises with that lock (the tracker's step turns over at its release); V_H then
-*      rises 78 mV to its peak, the least rise after a last transfer: PEAK must rise at the
-*      peak with no new arming
+*      rises 78 mV to its peak, the least rise after a last transfer: PEAK must fall soon after
+*      the release, with little rise of V_H, and rise again at the peak
 *   C  flat: 3.0 V with 2.5 mV of ripple (1 mV at 50 kHz, 0.25 mV at 7 kHz); TRK falls at
 *      0.1 ms, then B's lock with its 0.26 V drop but KEEP low (a lock that is not a
 *      transfer's, as a flip's), then flat again

@@ -10,9 +10,9 @@ XSH VH  VHS VDDA VSS IB tracker_vsh
 * falls only once V_H has risen past that: a V_H that stays flat or falls after the release
 * gives PEAK no falling edge, and only a fall while TRK is low arms the detector.
 * KEEP (high from a transfer to the flip) turns the step over at each transfer's release: CT
-* starts 17 to 21 mV under V_H, so PEAK stays low while V_H climbs, however little, and rises
-* at the peak. The lock may also leave CT a few mV above V_H after the energize's drop; the step
-* down covers that, where no step would let PEAK rise at once.
+* starts 17 to 21 mV under V_H, so PEAK, high from the release, falls as soon as the tracker has
+* settled, however little V_H climbs, and rises again at the peak. The step down also covers
+* the few mV by which the lock may leave CT above V_H after the energize's drop.
 XTR VHS CT  CT   ZD  TRK VSS ACT KICK IB VDDA VDD VSS IB tracker
 * KICK = ACT xor KEEP; while TRK is high CT is tied to V_H, so an edge of KICK there moves nothing
 XKO KICK ACT KEEP VDD VSS sg13g2_xor2_1
