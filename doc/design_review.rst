@@ -201,7 +201,7 @@ not run yet the row says so, and the row stands in signoff/pending.
      - tb/seq_cases.sv: three transfers at EW 0 then one flip at the crest, a crest just after a
        transfer; bench ``pkdet`` copy B: own row pkdet_rearm (V_H's rise until PEAK arms after a
        transfer, at most 8 mV) and the trip after it (pkdet_trip); the whole circuit at EW 0
-       is not run yet (signoff/pending)
+       stops at 9.995 ms (signoff/pending)
    * - DR-25
      - at V_S 1.5 V and V_OC 0.4 V the flip switches' gates see ~0.75 V of drive at the
        flip's mid-swing: the flip does not invert

@@ -11,21 +11,26 @@ period after each flip, so that the transducer voltage is held at its optimum (r
 Self-Regulating Bias-Flip Rectifier for Piezoelectric Energy Harvesting", IEEE Transactions
 on Power Electronics 41(4), 2025, sections II to V).
 
-**Status: every block on transistors; in CI the whole circuit runs from power-up through six
-cycles at tt, ss_cold, ss_hot, ff_hot and the stretch point, and stops at ff_cold.** The
-sequencer runs in the whole-circuit bench as XSPICE gates of its synthesised netlist behind the
-kit's port cells on transistors, with a power-on reset from VDD-good; the LX nodes are parked
-between switch phases, and B ends on its zero-current detector at any time from its arming. The
-peak detector turns its arming step over at each transfer's release, so every energize width
-holds V_PT at V_m. The bench holds the time step to 100 ns while a slow comparator decides or
-the lock is on (tools/step_guard.py). The circuit powers up, flips once in every half period,
-and from half period 3 on makes three transfers a half period; at tt it delivers 8.72 uW net
-into C_S (control power, the sequencer's share included, 0.32 uW), and 2.16 uW at the stretch
-point (V_OC 0.4 V). At ff_cold ngspice stops with 'timestep too small' at 10.303 ms, where the
-V_DDA selector turns over after an energize that left V_H under V_S
-(doc/notes/system-corner-stops.md). Flip efficiency at ss_hot (0.695), the V_DDA margin and a
-whole run's CPU (about 50 minutes a corner in CI, against a goal of 20) are not met. Every row
-not met stands in signoff/pending with its best figure.
+**Status: every block on transistors. In the CI run of commit 26d3c29 the whole circuit ran
+from power-up through six cycles at tt, ss_cold, ss_hot, ff_hot and the stretch point, and
+stopped at ff_cold; the fast corners are not settled.** The sequencer runs in the whole-circuit
+bench as XSPICE gates of its synthesised netlist behind the kit's port cells on transistors,
+with a power-on reset from VDD-good; the LX nodes are parked between switch phases, and B ends
+on its zero-current detector at any time from its arming. The peak detector turns its arming
+step over at each transfer's release, so it arms again after a few millivolts of V_H's rise,
+less than the narrowest energize (EW 0) takes off V_PT. The bench holds the time step to 100 ns
+while a slow comparator decides or the lock is on (tools/step_guard.py). The circuit powers up,
+flips once in every half period, and from half period 3 on makes three transfers a half period;
+at tt it delivers 8.72 uW net into C_S (control power, the sequencer's share included, 0.32
+uW), and 2.16 uW at the stretch point (V_OC 0.4 V). At ff_cold ngspice stops with 'timestep too
+small' at 10.303 ms, where the V_DDA selector turns over after an energize that left V_H under
+V_S. The run at ff_hot is known to complete only with bench system as it stands. Earlier
+versions of the design, of the bench's step guard and of its solver settings stopped it with
+'timestep too small' at 1.005 to 46.290 ms, and stopped the other corners at some of those
+settings, so a small change to the bench can stop it again (doc/notes/system-corner-stops.md).
+Flip efficiency at ss_hot (0.695), the V_DDA margin and a whole run's CPU (about 50 minutes a
+corner in CI, against a goal of 20) are not met. Every row not met stands in signoff/pending
+with its best figure.
 
 ## Block diagram
 
@@ -65,6 +70,53 @@ not met stands in signoff/pending with its best figure.
 | bias | cells/bias.sch | |
 | sequencer | rtl/seq.sv -> build/seq/seq.spice | SystemVerilog, Yosys to sg13g2 cells |
 | top | spice/himmel_flip.spice | composition |
+
+## Pins
+
+The top cell `himmel_flip` (spice/himmel_flip.spice) has the pins below. Logic pins are CMOS
+levels of the kit's standard cells on VDD; PT, LX and VS meet only sg13_hv devices.
+
+| pin | direction | domain | level | function |
+|---|---|---|---|---|
+| PT_P, PT_N | inout | high voltage | 0 to 3.3 V | transducer (C_P 23 nF); one terminal is grounded, except during a flip and the 3 us after it |
+| LX_P, LX_N | inout | high voltage | -0.8 to 3.6 V while switching | external inductor (220 uH, Q 20 near 71 kHz) |
+| VS | inout | high voltage | 1.5 to 3.0 V | storage node, external C_S (10 uF in the benches) |
+| VDD, VSS | supply | | 1.2 V +-10 %, 0 V | control supply and ground |
+| IBIAS | input | VDD | 100 nA into the pin | bias reference, from a current source at VDD |
+| CLK | input | VDD | 4 MHz | host clock, running only while CLK_REQ is high |
+| CLK_REQ | output | VDD | | high while the sequencer needs CLK |
+| RST_N | input | VDD | | reset, active low |
+| EW[2:0] | input | VDD | static | energize width: A closes for EW + 1 clocks (0.25 to 2.0 us) |
+| FW[3:0] | input | VDD | static | flip width: A closes for 16 + FW clocks (4.0 to 7.75 us) |
+| DCDC_EN | output | VDD | | half-duty-cycle signal (transfers are allowed while it is high), for the host and for measurement |
+
+The host must give the first rising edge of CLK within one period of CLK_REQ's rise, as every
+bench here does, and must gate the clock without short pulses (the benches gate it while it is
+low). Every width in the sequencer is counted in clocks, so the figures hold at 4 MHz only (the
+benches run at 4.000 MHz). A clock 1.3 % slow makes the flip at FW 12 outlast the damped half
+period described below. CLK_REQ stays high while RST_N is low, so the clock runs for as long as
+the reset is held.
+
+RST_N passes a two-flop synchroniser on CLK. A transfer under way ends its B phase at zero
+current and a flip runs out its count, and then both PT terminals are grounded and the
+half-time generator's capacitors and its refresh count are cleared for at least 16 clocks.
+After the release the sequencer blanks for 64 clocks before it takes a peak, and DCDC_EN first
+rises in the third half period. The benches release RST_N as the transducer current rises
+through zero. Apart from RST_N, the power-on reset from VDD-good resets every flop of the
+sequencer while VDD is not good.
+
+Every figure in this README holds at EW 3 and FW 12, with the 220 uH inductor, C_P of 23 nF and
+a 4 MHz clock (bench system ties the codes through 10 kohm, and bench pwrstage closes A for the
+same 1.0 and 7.0 us). FW must make the flip end just before L's current turns round, half a
+period of L with C_P. Worked from pi sqrt(L C_P), that is 7.07 us here, and 7.09 to 7.11 us
+with the flip loop's 16 to 22 ohm damping. FW 12 (28 clocks, 7.0 us) is the largest code that
+ends inside it. FW 13 to 15 open A on a reversed current (design review DR-7), and a smaller FW
+opens it with current still in L, which the LX park takes and the flip loses. For another
+inductor or transducer, FW is the largest code with (16 + FW) clocks under that half period. EW
+sets the energy of each transfer: an energize of t takes about V_PT t^2 / (2 L C_P) off V_PT
+(worked, 0.25 V at EW 3 and V_PT 2.5 V). Other codes are not characterised. The one run at
+another code, EW 0 at tt outside CI, stopped with 'timestep too small' at 9.995 ms
+(ew0_whole_circuit in signoff/pending).
 
 ## Results
 

@@ -35,4 +35,6 @@ a transfer's release): three transfers at EW 0 and one flip at the crest; a cres
 transfer's release flips. Bench pkdet, schematic, copy B (a transfer at 0.2 ms, then V_H rising
 78 mV to its peak): rearm_rise_mv 1.25 / 3.38 / 1.81 mV and rearm_us 4.8 / 13.1 / 7.0 us at
 tt / ss_hot / ff_hot (own row pkdet_rearm, at most 8 mV), trip_mv after it 1.56 / 2.08 / 0.92
-mV. The whole circuit at EW 0 has not been run with this fix.
+mV. The whole circuit at EW 0 with this fix (tt, schematic, outside CI, commit 61cd2c5) held
+V_H at 2.50 to 2.54 V, at V_m, until ngspice stopped with 'timestep too small' at 9.995 ms
+(ew0_whole_circuit in signoff/pending).
