@@ -151,3 +151,13 @@ V_S 3.0 V and 2,598 s with V_S 1.5 V and V_OC 0.4 V. The lock's 100 ns ring is t
 of the rise (it runs for ~1 ms of the 46.6 ms with ngspice restarting small after each
 breakpoint); holding it only over the first microseconds after an energize, where the stretch
 point's stop was, is the next thing to try. The 20-minute goal stays in signoff/pending.
+
+## The time-out on a slower machine (`.ci/run` of commit 305f59b)
+
+`.ci/run` in a fresh clone on another eight-core machine ended in SIGNOFF FAIL after 80 minutes:
+the five whole runs that reach their end were stopped by the bench's 75-minute time-out at
+4,144 to 4,169 s of CPU, so every row read from them had no value. The bench itself was
+unchanged since the CI run of commit 26d3c29. ff_cold met its known stop at 10.303 ms after
+1,489 s of CPU, where that CI run took 640 s, so this machine is about 2.3 times slower per
+core, and the runs need ~7,200 to 7,500 s of CPU there. The time-out is now 160 minutes,
+so that a run completes on such a machine; the cost itself is the open CPU goal (system_cpu).
