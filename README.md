@@ -29,8 +29,8 @@ versions of the design, of the bench's step guard and of its solver settings sto
 'timestep too small' at 1.005 to 46.290 ms, and stopped the other corners at some of those
 settings, so a small change to the bench can stop it again (doc/notes/system-corner-stops.md).
 Flip efficiency at ss_hot (0.695), the V_DDA margin and a whole run's CPU (about 50 minutes a
-corner in CI, against a goal of 20) are not met. Every row not met stands in signoff/pending
-with its best figure.
+corner in CI, 80 to 94 minutes on a slower machine, against a goal of 20) are not met. Every
+row not met stands in signoff/pending with its best figure.
 
 ## Block diagram
 

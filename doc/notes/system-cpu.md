@@ -152,12 +152,14 @@ of the rise (it runs for ~1 ms of the 46.6 ms with ngspice restarting small afte
 breakpoint); holding it only over the first microseconds after an energize, where the stretch
 point's stop was, is the next thing to try. The 20-minute goal stays in signoff/pending.
 
-## The time-out on a slower machine (`.ci/run` of commit 305f59b)
+## The time-out on a slower machine (`.ci/run` of commits 305f59b and b2f8448)
 
-`.ci/run` in a fresh clone on another eight-core machine ended in SIGNOFF FAIL after 80 minutes:
-the five whole runs that reach their end were stopped by the bench's 75-minute time-out at
-4,144 to 4,169 s of CPU, so every row read from them had no value. The bench itself was
-unchanged since the CI run of commit 26d3c29. ff_cold met its known stop at 10.303 ms after
-1,489 s of CPU, where that CI run took 640 s, so this machine is about 2.3 times slower per
-core, and the runs need ~7,200 to 7,500 s of CPU there. The time-out is now 160 minutes,
-so that a run completes on such a machine; the cost itself is the open CPU goal (system_cpu).
+`.ci/run` in a fresh clone on another eight-core machine ended in SIGNOFF FAIL after 80 minutes
+(commit 305f59b): the five whole runs that reach their end were stopped by the bench's
+75-minute time-out at 4,144 to 4,169 s of CPU, so every row read from them had no value. The
+bench was unchanged since the CI run of commit 26d3c29. With the time-out at 160 minutes
+(commit b2f8448) the same machine ran them to the end: 5,405 s at tt, 5,524 s at ss_cold,
+5,321 s at ss_hot, 5,653 s at ff_hot and 4,729 s at the stretch point, 1.7 to 1.8 times the CPU
+of the CI run of commit 26d3c29, with every figure the same as there; ff_cold met its known stop
+at 10.303 ms after 1,489 and 1,278 s (640 s there). The whole `.ci/run` took 99 minutes on that
+machine, over its 90-minute budget. The cost itself is the open CPU goal (system_cpu).
