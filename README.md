@@ -29,8 +29,8 @@ versions of the design, of the bench's step guard and of its solver settings sto
 'timestep too small' at 1.005 to 46.290 ms, and stopped the other corners at some of those
 settings, so a small change to the bench can stop it again (doc/notes/system-corner-stops.md).
 Flip efficiency at ss_hot (0.695), the V_DDA margin and a whole run's CPU (about 50 minutes a
-corner in CI, 80 to 94 minutes on a slower machine, against a goal of 20) are not met. Every
-row not met stands in signoff/pending with its best figure.
+corner in CI, 80 to 94 minutes on a slower machine in `.ci/run` of commit b2f8448, against a
+goal of 20) are not met. Every row not met stands in signoff/pending with its best figure.
 
 ## Block diagram
 
@@ -115,8 +115,8 @@ opens it with current still in L, which the LX park takes and the flip loses. Fo
 inductor or transducer, FW is the largest code with (16 + FW) clocks under that half period. EW
 sets the energy of each transfer: an energize of t takes about V_PT t^2 / (2 L C_P) off V_PT
 (worked, 0.25 V at EW 3 and V_PT 2.5 V). Other codes are not characterised. The one run at
-another code, EW 0 at tt outside CI, stopped with 'timestep too small' at 9.995 ms
-(ew0_whole_circuit in signoff/pending).
+another code, EW 0 at tt (schematic, outside CI, commit 61cd2c5), stopped with 'timestep too
+small' at 9.995 ms (ew0_whole_circuit in signoff/pending).
 
 ## Results
 
